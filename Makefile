@@ -1,0 +1,34 @@
+SIGNOFF_CONFIG := signoff/kowhai_radix.toml
+CORNER ?= tt_1v80_27C
+PYTHON ?= python3
+
+.PHONY: all rtl netlists test convert signoff sim clean
+
+all: rtl netlists
+
+rtl: build/rtl/cosim.vvp
+
+build/rtl/cosim.vvp: rtl/seq.sv benches/cosim.sv
+	mkdir -p build/rtl
+	verilator --lint-only -Wall rtl/seq.sv
+	iverilog -g2012 -o $@ benches/cosim.sv rtl/seq.sv
+
+netlists: spice/capbank.spice
+
+spice/capbank.spice: spice/capbank.py
+	$(PYTHON) spice/capbank.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+convert: rtl
+	signoff sim $(SIGNOFF_CONFIG) convert --corner $(CORNER) --schematic
+
+sim: rtl
+	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --schematic
+
+signoff: all
+	signoff run $(SIGNOFF_CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Command bench: bank gains from the gain deck, then the whole converter on DC levels, against ideal codes."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kowhai.bench import code_errors, inline_deck, read_figures, read_words  # noqa: E402
+
+LEVELS = [-0.76796875, -0.56484375, -0.33046875, -0.09609375, 0.0, 0.13828125, 0.45078125, 0.76328125]
+VVP = ROOT / "build" / "rtl" / "cosim.vvp"
+
+
+def simulate(name, deck, folder):
+    """Run one deck with signoff's header and cells in front of it; the log's text, or exit on a failure."""
+    body = inline_deck(ROOT / "benches" / deck, ROOT)[1:]
+    text = "\n".join([f"{name} at {os.environ['SIGNOFF_CORNER']}",
+                      f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}", *body])
+    # ngspice lowers the case of sim_args paths, so the vvp is linked in beside the deck
+    text = text.replace(f'"{VVP}"', '"./cosim.vvp"')
+    path = folder / f"{name}.sp"
+    path.write_text(text + "\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    if done.returncode or failed:
+        sys.exit(f"convert: ngspice failed on {name} (exit {done.returncode}): {failed[:3]}")
+    return log
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    link = folder / "cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(VVP)
+
+    gains = read_figures(simulate("gain", "gain.sp", folder), ["gain_a", "gain_b"])
+    words, times = read_words(simulate("convert", "convert.sp", folder))
+    if words.size != len(LEVELS):
+        sys.exit(f"convert: {words.size} words for {len(LEVELS)} levels")
+
+    codes, errors = code_errors(words, LEVELS, gains["gain_a"], gains["gain_b"])
+    for index, (word, code, error) in enumerate(zip(words, codes, errors)):
+        print(f"level {index}: vin {LEVELS[index]:+.6f} V raw {word:03x} code {code} error {error:+d}")
+    print(f"gain_a = {gains['gain_a']:.6f}")
+    print(f"gain_b = {gains['gain_b']:.6f}")
+    print(f"code_error_lsb = {abs(errors).max()}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed by reading before any design work, against the specification alone. Each finding below
+has a failing case, the change made to the plan, and the test or run that covers it. The status column says
+whether that test exists and what it shows now.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 22 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - The correction applied as one unit weight to D makes steps negative (0001 1110 1111 to 0001 1111 0000
+       at g = 1.95), giving 20 non-monotonic 10-bit codes.
+     - critical
+     - The correction adds or subtracts one on the raw word as a binary number, before reconstruction. A word
+       that holds both runs keeps its value.
+     - ``tests/test_monotonic_scan.py`` (ideal converter, g from 1.900 to 1.960, unequal banks, 5 uV ramp
+       steps); ``model.nonmono_codes`` on a fine ramp; logic bench of ``correct.sv``.
+     - Python scan exists: 0 codes from 1.908 to 1.960, 1 at 1.900 and at 1.904 (listed misses). The model
+       and ``correct.sv`` are not built.
+   * - F2
+     - Power-down current counts only the analog blocks, while about 80 flip-flops of logic leak 2 to 6 uA at
+       ff, 85 C.
+     - critical
+     - The logic and the core of clkgen sit on a rail behind a high-Vt pfet header. Always-on isolation in
+       clkgen holds every switch control in its power-down state.
+     - ``supply.idd_pd_ua`` at ff_1v98_85C with the header and the clkgen core, later with the synthesized
+       logic as kit cells.
+     - See signoff/pending.
+   * - F3
+     - A decision still metastable at the DAC deadline is forced into the DAC while the logic records the
+       other bit.
+     - major
+     - clkgen latches the comparator output at the DAC deadline. That latched bit drives the DAC and is the
+       only decision the logic reads.
+     - Convert level at exact mid-scale (0 V); a comparator and clkgen bench with a 1 nV residue at ss; a logic
+       bench case with a late comparator flip.
+     - The convert level exists. The 1 nV bench and the logic case are not built.
+   * - F4
+     - The SC CMFB capacitors leak to an arbitrary state in a long power-down, and seven refreshes leave
+       0.17 V of error at 5 us.
+     - major
+     - In power-down the CMFB capacitors and the bank plates are clamped. After release both refresh phases
+       close together until the second rising clock edge.
+     - ``wake`` bench from the powered-down state with floating nodes at 0 V, every corner.
+     - See signoff/pending.
+   * - F5
+     - A hold cycle at feedback factor 0.9 and a bank closed around an unloaded OTA in cycle 0 have too little
+       phase margin.
+     - major
+     - No hold cycle. The comparator takes d1 from vin through its input multiplexer. The OTA is reset with its
+       outputs shorted in cycles 0, 12 and 13.
+     - ``loop`` bench with each bank amplifying, both loops, every corner.
+     - See signoff/pending.
+   * - F6
+     - OTA offset acts as a threshold error of 2.05 Vos and, with the comparator, exceeds the 16.3 mV
+       redundancy.
+     - major
+     - Budgets of 3.3 mV comparator sigma and 1.5 mV OTA sigma. The gain bench prints each bank's offset.
+     - ``gain`` bench mismatch samples with ``offset_a_mv`` and ``offset_b_mv``.
+     - The figures exist; the model does not take them yet.
+   * - F7
+     - A comparator sigma of 4 mV fails the 30-sample row with 6 % probability per corner.
+     - major
+     - Sigma budget 3.3 mV with a larger input pair.
+     - ``offset`` bench; one 200-sample run outside CI.
+     - See the results table.
+   * - F8
+     - 9 fF of coupling onto one bank's top plate gives 3.1 LSB of code error while both gain rows pass.
+     - major
+     - Every bench holding mdac runs it extracted once drawn, and the gain bench prints ``gain_diff``.
+     - ``convert`` at every corner on the extracted mdac.
+     - The layout is not drawn. See signoff/pending.
+   * - F9
+     - The correction raises the ideal DNL at g = 1.95 from 0.28 to 0.62 LSB.
+     - minor
+     - The stretch row prints as unmet.
+     - ``model.dnl_lsb``; ``tests/test_linearity.py`` checks 0.62 LSB on the ideal converter.
+     - The Python check exists. The model is not built.
+   * - F10
+     - The runs as first planned take 340 CPU-minutes of CI.
+     - minor
+     - One whole-converter run at most 8 CPU-minutes, the gain deck about 5 us.
+     - Run times recorded in the README.
+     - See the README.
+   * - F11
+     - 0 V sits on the 511/512 code edge.
+     - minor
+     - Every other DC level sits at a code centre. The level at exactly 0 V stays for F3 and is judged with
+       the same 3 LSB as the rest.
+     - ``convert`` levels.
+     - Exists.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 22 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - Nothing resets the power-gated logic on wake, and the co-simulated registers survive the rail.
+     - major
+     - clkgen holds the logic in reset (``lrst_n``) from always-on flip-flops while the rail is off, and
+       releases it on the second rising clock edge after wake. The clkgen mode registers take the same reset.
+     - ``wake`` bench; a logic bench case that starts from unknown registers.
+     - Reset exists in clkgen. The wake bench shows it; the logic case is not built.
+   * - R2
+     - The logic cannot hold its rail on, so the last result of a frame is lost.
+     - major
+     - The sequencer has a ``busy`` output, high through a conversion and the 12 reconstruction cycles after
+       it. The header turns off only once pd is high and busy is low (a latch in always-on clkgen), and clk
+       must run until then.
+     - ``supply`` bench (rail off only after busy falls); logic bench.
+     - Built; the logic bench is not.
+   * - R3
+     - With ga = 1.9495 and gb = 1.9465, code 512 falls to 511, while both gain rows pass and the monotonic
+       row uses nominal gains.
+     - major
+     - The radix pins take ga(gb - 1)/(ga - 1) and gb(ga - 1)/(gb - 1), which make the product form exact.
+     - ``tests/test_monotonic_scan.py`` with plain and corrected words, and a 3-sigma mismatch grid.
+     - The plain words fall from 512 to 511 (a listed miss). The corrected words give 0 on the whole grid.

@@ -1,0 +1,43 @@
+from .converter import VREF, convert
+from .correct import correct, n0
+from .estimate import RadixEstimate, estimate_radix
+from .linearity import RampScan, scan_ramp, transition_step
+from .reconstruct import (
+    exact_weights,
+    from_q15,
+    full_scale_sum,
+    multipliers,
+    product_weights,
+    radix_words,
+    reconstruct,
+    requantize,
+    to_codes,
+    to_q15,
+)
+from .words import WIDTH, check_words, pack_word, unpack_bits
+
+__all__ = [
+    "VREF",
+    "WIDTH",
+    "RadixEstimate",
+    "RampScan",
+    "check_words",
+    "convert",
+    "correct",
+    "estimate_radix",
+    "exact_weights",
+    "from_q15",
+    "full_scale_sum",
+    "multipliers",
+    "n0",
+    "pack_word",
+    "product_weights",
+    "radix_words",
+    "reconstruct",
+    "requantize",
+    "scan_ramp",
+    "to_codes",
+    "to_q15",
+    "transition_step",
+    "unpack_bits",
+]

@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+from kowhai import (
+    convert,
+    exact_weights,
+    from_q15,
+    full_scale_sum,
+    product_weights,
+    radix_words,
+    reconstruct,
+    to_codes,
+    to_q15,
+)
+
+CENTRES = np.arange(1024)
+CENTRE_LEVELS = -0.8 + (CENTRES + 0.5) * 1.6 / 1024
+
+
+def test_msb_transition_at_195():
+    assert reconstruct(0b0111_1111_1111, 1.95, 1.95) == pytest.approx(1630.710, abs=1e-3)
+    assert reconstruct(0b1000_0000_0000, 1.95, 1.95) == pytest.approx(1550.175, abs=1e-3)
+
+
+@pytest.mark.parametrize("ga, gb", [(1.90, 1.96), (1.96, 1.90)])
+def test_last_step_is_bank_b(ga, gb):
+    assert reconstruct(0b0000_0000_0011, ga, gb) == pytest.approx(1 + gb)
+    assert reconstruct(0b0000_0000_1000, ga, gb) == pytest.approx(gb * ga * gb)
+    assert reconstruct(0b1000_0000_0000, ga, gb) == pytest.approx(ga**5 * gb**6)
+
+
+def test_full_scale_sum():
+    assert full_scale_sum(1.95, 1.95) == pytest.approx(1630.710 + 1550.175 + 1, abs=1e-3)
+    assert to_codes(np.array([0, 4095]), 1.95, 1.95).tolist() == [0, 1023]
+
+
+@pytest.mark.parametrize("ga, gb", [(1.9495, 1.9465), (1.9465, 1.9495), (1.952, 1.952)])
+def test_radix_words_give_the_flip_around_weights(ga, gb):
+    exact = exact_weights(ga, gb)
+    assert exact[-2:] == pytest.approx([(ga - 1) * gb, gb - 1])
+    assert product_weights(*radix_words(ga, gb)) * (gb - 1) == pytest.approx(exact, rel=1e-12)
+
+
+def test_radix_words_refuse_pins_beyond_two():
+    with pytest.raises(ValueError):
+        radix_words(1.90, 1.96)
+
+
+@pytest.mark.parametrize("ga, gb, threshold", [(1.95, 1.95, 0.0), (1.952, 1.947, 0.0), (1.947, 1.952, 0.0), (1.95, 1.95, 0.015)])
+def test_code_centres_give_their_codes(ga, gb, threshold):
+    codes = to_codes(convert(CENTRE_LEVELS, ga, gb, threshold), *radix_words(ga, gb))
+    assert np.abs(codes - CENTRES).max() <= 1
+    assert np.mean(codes != CENTRES) < 0.06
+
+
+def test_inverted_input_misses_the_codes():
+    codes = to_codes(convert(-CENTRE_LEVELS, 1.95, 1.95), 1.95, 1.95)
+    assert np.abs(codes - CENTRES).max() > 1
+
+
+def test_plain_words_miss_the_codes_at_large_bank_mismatch():
+    codes = to_codes(convert(CENTRE_LEVELS, 1.952, 1.947), 1.952, 1.947)
+    assert np.abs(codes - CENTRES).max() > 1
+
+
+def test_q15():
+    assert to_q15(1.95) == 63898
+    assert from_q15(63898) == pytest.approx(1.95, abs=2**-16)
+    assert from_q15(to_q15(1.9433404)) == pytest.approx(1.9433404, abs=2**-16)
+
+
+@pytest.mark.parametrize("value", [2.0, -0.01, float("nan")])
+def test_q15_refuses_values_that_do_not_fit(value):
+    with pytest.raises(ValueError):
+        to_q15(value)
+
+
+@pytest.mark.parametrize("code", [65536, -1, 1.5, True])
+def test_q15_refuses_garbled_words(code):
+    with pytest.raises(ValueError):
+        from_q15(code)
+
+
+@pytest.mark.parametrize("words, ga, gb", [(4096, 1.95, 1.95), (-3, 1.95, 1.95), (5, 2.0, 1.95), (5, 1.95, float("nan"))])
+def test_reconstruct_refuses_garbled_input(words, ga, gb):
+    with pytest.raises(ValueError):
+        reconstruct(words, ga, gb)
+
+
+def test_correction_takes_n0_of_the_mean_gain():
+    word = 0b1010_0001_0101
+    assert to_codes(word, 1.90, 1.96) == to_codes(word, 1.90, 1.96, corrected=False)
+    assert to_codes(word, 1.90, 1.90) == to_codes(word + 1, 1.90, 1.90, corrected=False)
