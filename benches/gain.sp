@@ -50,23 +50,31 @@ xclkgen clk pd rst_n start cmpp cmpn samp_in amp_a amp_b sel busy
 xheader vddl sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 xlogic lclk lrst_n lstart dec samp_in amp_a amp_b sel busy vddl 0 logic
 
-.tran 1n 5.72u 0 5n
 
 * cycle c ends at (4 + c) periods
-.meas tran r1 find v(resp,resn) at=3.5663u
-.meas tran r2 find v(resp,resn) at=4.2806u
-.meas tran r3 find v(resp,resn) at=4.9949u
-.meas tran r4 find v(resp,resn) at=5.7092u
-.meas tran vref find v(vrefp,vrefn) at=5.7092u
-.meas tran d1 find v(dec) at=3.2u
-.meas tran d2 find v(dec) at=3.9u
-.meas tran d3 find v(dec) at=4.65u
-.meas tran d4 find v(dec) at=5.35u
 
 .control
-save resp resn vrefp vrefn dec
-run
+tran 1n 5.72u 0 5n
+meas tran r1p find v(resp) at=3.5663u
+meas tran r1n find v(resn) at=3.5663u
+meas tran r2p find v(resp) at=4.2806u
+meas tran r2n find v(resn) at=4.2806u
+meas tran r3p find v(resp) at=4.9949u
+meas tran r3n find v(resn) at=4.9949u
+meas tran r4p find v(resp) at=5.7092u
+meas tran r4n find v(resn) at=5.7092u
+meas tran vrefp_end find v(vrefp) at=5.7092u
+meas tran vrefn_end find v(vrefn) at=5.7092u
+meas tran d1 find v(dec) at=3.2u
+meas tran d2 find v(dec) at=3.9u
+meas tran d3 find v(dec) at=4.65u
+meas tran d4 find v(dec) at=5.35u
 let r0 = 0.467
+let r1 = r1p - r1n
+let r2 = r2p - r2n
+let r3 = r3p - r3n
+let r4 = r4p - r4n
+let vref = vrefp_end - vrefn_end
 let x_a1 = r0 - vref
 let y_a1 = r1 - vref
 let x_a3 = r2 + vref
@@ -80,7 +88,7 @@ let gain_b = (y_b4 - y_b2) / (x_b4 - x_b2)
 let offset_a_mv = 1000 * (y_a1 - gain_a * x_a1)
 let offset_b_mv = 1000 * (y_b2 - gain_b * x_b2)
 let gain_diff = gain_a - gain_b
-let decisions = (d1 > 0.8) * 8 + (d2 > 0.8) * 4 + (d3 > 0.8) * 2 + (d4 > 0.8)
+let decisions = (d1 gt 0.8) * 8 + (d2 gt 0.8) * 4 + (d3 gt 0.8) * 2 + (d4 gt 0.8)
 print r1 r2 r3 r4
 print gain_a gain_b gain_diff offset_a_mv offset_b_mv decisions
 .endc

@@ -40,10 +40,12 @@ xedac1 ck edac1 vddl vss clkgen_delay
 xedac edac1 edac vddl vss clkgen_delay
 xe2a edac vss vss vddl vddl e2a sky130_fd_sc_hd__dlygate4sd3_1
 xe2 e2a vss vss vddl vddl e2 sky130_fd_sc_hd__dlygate4sd3_1
-xe3a e2 vss vss vddl vddl e3a sky130_fd_sc_hd__dlygate4sd3_1
-xe3 e3a vss vss vddl vddl e3 sky130_fd_sc_hd__dlygate4sd3_1
-xckd1 ck vss vss vddl vddl ckd1 sky130_fd_sc_hd__dlygate4sd3_1
-xckd ckd1 vss vss vddl vddl ckd sky130_fd_sc_hd__dlygate4sd3_1
+* the ota inputs are reset from e2 to e3, so the next bank never meets charge left by the last one
+xe3 e2 e3 vddl vss clkgen_delay
+xgap e3 e2 vss vss vddl vddl gap_c sky130_fd_sc_hd__and2b_1
+* the strobe and the cmfb transfer follow the sampling instant, so their kick never reaches a sampled residue
+xe1d1 e1 vss vss vddl vddl e1d1 sky130_fd_sc_hd__dlygate4sd3_1
+xe1d e1d1 vss vss vddl vddl e1d sky130_fd_sc_hd__dlygate4sd3_1
 
 * mode registers: e1 opens the sampling top plate, e2 breaks, e3 makes
 xra_a e1 amp_a lrst_n vss vss vddl vddl ra_a sky130_fd_sc_hd__dfrtp_1
@@ -76,8 +78,8 @@ xdacp_a amp_a_c dec vss vss vddl vddl dacp_a_c sky130_fd_sc_hd__and2_1
 xdacn_a dec amp_a_c vss vss vddl vddl dacn_a_c sky130_fd_sc_hd__and2b_1
 xdacp_b amp_b_c dec vss vss vddl vddl dacp_b_c sky130_fd_sc_hd__and2_1
 xdacn_b dec amp_b_c vss vss vddl vddl dacn_b_c sky130_fd_sc_hd__and2b_1
-xphi2 ck ckd vss vss vddl vddl phi2_c sky130_fd_sc_hd__and2_1
-xphi1 ck ckd vss vss vddl vddl phi1_c sky130_fd_sc_hd__nor2_1
+xphi2 e1 e1d vss vss vddl vddl phi2_c sky130_fd_sc_hd__and2_1
+xphi1 e1 e1d vss vss vddl vddl phi1_c sky130_fd_sc_hd__nor2_1
 
 * always-on isolation: open in power-down
 xo_a_amp amp_a_c pdb vss vss vdd vdd a_amp sky130_fd_sc_hd__and2_1
@@ -91,7 +93,7 @@ xo_a_dacp dacp_a_c pdb vss vss vdd vdd a_dacp sky130_fd_sc_hd__and2_1
 xo_a_dacn dacn_a_c pdb vss vss vdd vdd a_dacn sky130_fd_sc_hd__and2_1
 xo_b_dacp dacp_b_c pdb vss vss vdd vdd b_dacp sky130_fd_sc_hd__and2_1
 xo_b_dacn dacn_b_c pdb vss vss vdd vdd b_dacn sky130_fd_sc_hd__and2_1
-xo_cmp_clk clk pdb vss vss vdd vdd cmp_clk sky130_fd_sc_hd__and2_1
+xo_cmp_clk e1d pdb vss vss vdd vdd cmp_clk sky130_fd_sc_hd__and2_1
 xo_cmp_sel sel pdb vss vss vdd vdd cmp_sel sky130_fd_sc_hd__and2_1
 xo_phi1 phi1_c preset pdb vss vss vdd vdd phi1 sky130_fd_sc_hd__o21a_1
 xo_phi2 phi2_c preset pdb vss vss vdd vdd phi2 sky130_fd_sc_hd__o21a_1
@@ -101,5 +103,5 @@ xo_a_top top_a_c pd vss vss vdd vdd a_top sky130_fd_sc_hd__or2_1
 xo_b_top top_b_c pd vss vss vdd vdd b_top sky130_fd_sc_hd__or2_1
 xo_a_clr clr_a_c2 pd vss vss vdd vdd a_clr sky130_fd_sc_hd__or2_1
 xo_b_clr idle_c pd vss vss vdd vdd b_clr sky130_fd_sc_hd__or2_1
-xo_ota_rst idle_c pd vss vss vdd vdd ota_rst sky130_fd_sc_hd__or2_1
+xo_ota_rst idle_c gap_c pd vss vss vdd vdd ota_rst sky130_fd_sc_hd__or3_1
 .ends clkgen

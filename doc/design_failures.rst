@@ -1,0 +1,30 @@
+Design failures
+===============
+
+Each entry is a failure met while the converter was built, with its cause and the fix that was made.
+
+Mode registers flipped between clock edges
+------------------------------------------
+
+In the first whole-stage runs the clkgen mode registers (kit ``dfrtp_1``) changed state about 13 ns after a
+falling clock edge, where no register is clocked, so both banks amplified at once. The flip moved with the
+time step and vanished with Gear integration, so it was numerical ringing of the trapezoidal rule in the
+flip-flops' internal nodes. Every simulation now runs with ``method=gear`` (``[spice]`` in
+``signoff/kowhai_radix.toml``). At the same time ``reltol`` went back to its default of 1e-3, which moved
+the gain bench's figures by less than 1e-5 and halved its run time.
+
+Comparator kickback in the sampled residue
+------------------------------------------
+
+The comparator was first strobed on the rising clock edge, before the sampling bank's top plate opened. Its
+regeneration kicked the residue net by about 55 mV differential, and bank A sampled the disturbed residue,
+so the gain bench read a bank A gain of 2.18. The strobe now follows the sampling instant (``e1``) by two
+kit delay cells (``e1d``), and the CMFB transfer phase (``phi2``) starts there too. The amplifying bank stays
+in feedback until ``e2``, so the comparator still sees the settled residue.
+
+Measures repeated on a dead sequencer
+-------------------------------------
+
+A deck with both a ``.tran`` card and a ``.control`` block ran the transient twice in batch mode. Icarus
+cannot restart a finished simulation, so the second run had a frozen sequencer, and its measures replaced
+the first run's. Every deck now runs its analysis and measures inside ``.control`` only.
