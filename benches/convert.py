@@ -15,6 +15,7 @@ from kowhai.bench import code_errors, inline_deck, read_figures, read_words  # n
 # code centres, and exactly 0 V where a residue sits nanovolts from the threshold
 LEVELS = [-0.76796875, -0.56484375, -0.33046875, -0.09609375, 0.0, 0.13828125, 0.45078125, 0.76328125]
 VVP = ROOT / "build" / "rtl" / "cosim.vvp"
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def simulate(name, deck, folder, params=""):
@@ -23,7 +24,9 @@ def simulate(name, deck, folder, params=""):
     end = body.index(".end") if ".end" in body else len(body)
     text = "\n".join([f"{name} at {os.environ['SIGNOFF_CORNER']}",
                       f".include {os.environ['SIGNOFF_HEADER']}",
-                      f".include {os.environ['SIGNOFF_NETLIST']}", *body[:end], params, ".end"])
+                      f".include {os.environ['SIGNOFF_NETLIST']}",
+                      # kit cells that only the decks use, such as the logic's bridge buffers
+                      f".include {CELLS}", *body[:end], params, ".end"])
     # ngspice lowers the case of sim_args paths, so the vvp is linked in beside the deck
     text = text.replace(f'"{VVP}"', '"./cosim.vvp"')
     path = folder / f"{name}.sp"

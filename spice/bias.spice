@@ -14,7 +14,7 @@ xn2 np nb nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32
 xn3 np nb nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn4 np nb nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn5 np nb nr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* about 11.9 kohm sets 5 uA at tt
+* about 11.7 kohm sets 5 uA at tt
 xr nr vss vss sky130_fd_pr__res_high_po w=1.41 l=49.5
 
 * output mirror, 10 uA into the ota master diode

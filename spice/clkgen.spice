@@ -22,13 +22,14 @@ xpdb pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1
 xnbusy busy vss vss vdd vdd nbusy sky130_fd_sc_hd__inv_1
 xsleep nbusy sleep pd vss vss vdd vdd sleep sky130_fd_sc_hd__o21a_1
 
-* always-on: resets released on the second rising edge after wake
+* always-on: the logic reset ends on the second rising edge after wake, the cmfb preset on the third
 xawake sleep rst_n vss vss vdd vdd awake sky130_fd_sc_hd__and2b_1
 xlr1 clk vdd awake vss vss vdd vdd lr1 sky130_fd_sc_hd__dfrtp_1
 xlr2 clk lr1 awake vss vss vdd vdd lrst_n sky130_fd_sc_hd__dfrtp_1
 xar1 clk vdd pdb vss vss vdd vdd ar1 sky130_fd_sc_hd__dfrtp_1
 xar2 clk ar1 pdb vss vss vdd vdd ar2 sky130_fd_sc_hd__dfrtp_1
-xpreset ar2 vss vss vdd vdd preset sky130_fd_sc_hd__inv_1
+xar3 clk ar2 pdb vss vss vdd vdd ar3 sky130_fd_sc_hd__dfrtp_1
+xpreset ar3 vss vss vdd vdd preset sky130_fd_sc_hd__inv_1
 xlclk clk vss vss vdd vdd lclk sky130_fd_sc_hd__buf_2
 xlstart start pdb vss vss vdd vdd lstart sky130_fd_sc_hd__and2_1
 

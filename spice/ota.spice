@@ -6,7 +6,7 @@ xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.243
 xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * master diode, the bias block sinks 10 uA here
-* pmos unit 18/3 carries 5 uA; long and at high vov so the fold sources add little offset
+* pmos unit 18/3 carries 5 uA, long and at high vov so the fold sources add little offset
 xm1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xm2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
@@ -17,12 +17,12 @@ xdn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 xdn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos cascode bias
-* the narrow diode runs at high density, so the fold sources keep about 0.25 V across them
+* the narrow diode runs at high density and leaves about 0.2 V across the fold sources
 xbpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nmos cascode bias
-* sets about 0.23 V on the bottom sources, which leaves the cascode 0.15 V at a 0.4 V output
+* about 0.23 V on the bottom sources leaves the cascode 0.17 V at a 0.4 V output
 xbnc vbnc ibias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1,0 +1,185 @@
+mdac loop gain in amplify, differential and common mode, bank a then bank b
+
+* supply and references
+vdd vdd 0 {vdd}
+vrp vrp_src 0 {vrefp}
+rrp vrp_src vrefp 10
+crp vrefp 0 1n
+vrn vrn_src 0 {vrefn}
+rrn vrn_src vrefn 10
+crn vrefn 0 1n
+vcmr vcm_src 0 {vcm}
+rcm vcm_src vcm 10
+ccm vcm 0 1n
+
+* input idle at the common mode
+vin vin_src 0 {vcm}
+rinp vin_src vinp 200
+rinn vin_src vinn 200
+
+* switch controls from kit inverters, bank high while bank a amplifies
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vbank bank_src 0 {vdd}
+rbank bank_src bank 1k
+xbank bank 0 0 vdd vdd bankb sky130_fd_sc_hd__inv_1
+xa_amp bankb 0 0 vdd vdd a_amp sky130_fd_sc_hd__inv_1
+xa_dacp bankb 0 0 vdd vdd a_dacp sky130_fd_sc_hd__inv_1
+xb_top bankb 0 0 vdd vdd b_top sky130_fd_sc_hd__inv_1
+xb_sout bankb 0 0 vdd vdd b_sout sky130_fd_sc_hd__inv_1
+xb_amp bank 0 0 vdd vdd b_amp sky130_fd_sc_hd__inv_1
+xb_dacp bank 0 0 vdd vdd b_dacp sky130_fd_sc_hd__inv_1
+xa_top bank 0 0 vdd vdd a_top sky130_fd_sc_hd__inv_1
+xa_sout bank 0 0 vdd vdd a_sout sky130_fd_sc_hd__inv_1
+xa_fout 0 0 0 vdd vdd a_fout sky130_fd_sc_hd__inv_1
+xb_fout 0 0 0 vdd vdd b_fout sky130_fd_sc_hd__inv_1
+xa_in vdd 0 0 vdd vdd a_in sky130_fd_sc_hd__inv_1
+xa_dacn vdd 0 0 vdd vdd a_dacn sky130_fd_sc_hd__inv_1
+xa_clr vdd 0 0 vdd vdd a_clr sky130_fd_sc_hd__inv_1
+xb_dacn vdd 0 0 vdd vdd b_dacn sky130_fd_sc_hd__inv_1
+xb_clr vdd 0 0 vdd vdd b_clr sky130_fd_sc_hd__inv_1
+xota_rst vdd 0 0 vdd vdd ota_rst sky130_fd_sc_hd__inv_1
+
+* cmfb in its charge half, so the loop closes through the sense capacitors alone
+xphi1 0 0 0 vdd vdd phi1 sky130_fd_sc_hd__inv_1
+xphi2 vdd 0 0 vdd vdd phi2 sky130_fd_sc_hd__inv_1
+
+* comparator in reset on the residue
+xcmp_clk vdd 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__inv_1
+xcmp_sel vdd 0 0 vdd vdd cmp_sel sky130_fd_sc_hd__inv_1
+
+* tian probes between the ota outputs and the residue net
+vprobe_p fbp outp dc 0 ac 0
+iprobe_p 0 outp dc 0 ac 0
+vprobe_n fbn outn dc 0 ac 0
+iprobe_n 0 outn dc 0 ac 0
+
+xbias ibias pd vdd 0 bias
+xmdac vinp vinn vrefp vrefn vcm outp outn fbp fbn ibias pd
++ a_top a_amp a_in a_sout a_fout a_dacp a_dacn a_clr
++ b_top b_amp b_sout b_fout b_dacp b_dacn b_clr
++ ota_rst phi1 phi2 vdd 0 mdac
+xcmp fbp fbn vinp vinn cmp_sel cmp_clk cmpp cmpn pd vdd 0 comparator
+
+* dc state of the floating nodes, reached by name, so an extracted mdac must keep xinp, xinn, cmfb and cmref
+* the inductors hold the top plates at vrefp and vcm - cmref across the sense capacitors, as sampling and refresh leave them.
+* at 1 kHz each is 6 Tohm, so the ac analysis sees the bare stage.
+ltop_p xmdac.xinp vrefp 1t
+ltop_n xmdac.xinn vrefp 1t
+lres_p fbp resmid 1t
+lres_n fbn resmid 1t
+eshift resmid cmfb_dc vcm xmdac.cmref 1
+lcmfb cmfb_dc xmdac.cmfb 1t
+
+.control
+save v(outp) v(outn) v(fbp) v(fbn) v(vcm) v(xmdac.xinp) v(xmdac.xinn) v(xmdac.cmfb) i(vprobe_p) i(vprobe_n)
+foreach bank a b
+  strcmp other $bank b
+  if $other eq 0
+    alter vbank dc = 0
+  end
+
+  * operating point
+  op
+  let out_cm = (v(outp) + v(outn))/2
+  let top_cm = (v(xmdac.xinp) + v(xmdac.xinn))/2
+  set out_cm_$bank = $&out_cm
+  set top_$bank = $&top_cm
+  let cmfb = v(xmdac.cmfb)
+  set cmfb_$bank = $&cmfb
+  if abs(out_cm - v(vcm)) gt 0.1
+    set op_bad = 1
+  end
+
+  * differential mode: voltage, then current injection
+  alter @vprobe_p[acmag] = 1
+  alter @vprobe_n[acmag] = 1
+  alter @vprobe_n[acphase] = 180
+  ac dec 20 1k 10g
+  set p_dv = $curplot
+  alter @vprobe_p[acmag] = 0
+  alter @vprobe_n[acmag] = 0
+  alter @iprobe_p[acmag] = 1
+  alter @iprobe_n[acmag] = 1
+  alter @iprobe_n[acphase] = 180
+  ac dec 20 1k 10g
+  set p_di = $curplot
+
+  * common mode: voltage, then current injection
+  alter @iprobe_p[acmag] = 0
+  alter @iprobe_n[acmag] = 0
+  alter @iprobe_n[acphase] = 0
+  alter @vprobe_p[acmag] = 1
+  alter @vprobe_n[acmag] = 1
+  alter @vprobe_n[acphase] = 0
+  ac dec 20 1k 10g
+  set p_cv = $curplot
+  alter @vprobe_p[acmag] = 0
+  alter @vprobe_n[acmag] = 0
+  alter @iprobe_p[acmag] = 1
+  alter @iprobe_n[acmag] = 1
+  ac dec 20 1k 10g
+  set p_ci = $curplot
+  alter @iprobe_p[acmag] = 0
+  alter @iprobe_n[acmag] = 0
+
+  * middlebrook combination of the two injections
+  let tv = -({$p_dv}.v(outp) - {$p_dv}.v(outn))/({$p_dv}.v(fbp) - {$p_dv}.v(fbn))
+  let ti = (2 + {$p_di}.i(vprobe_p) - {$p_di}.i(vprobe_n))/({$p_di}.i(vprobe_n) - {$p_di}.i(vprobe_p))
+  let t_dm = (tv*ti - 1)/(tv + ti + 2)
+  let tv = -({$p_cv}.v(outp) + {$p_cv}.v(outn))/({$p_cv}.v(fbp) + {$p_cv}.v(fbn))
+  let ti = (2 + {$p_ci}.i(vprobe_p) + {$p_ci}.i(vprobe_n))/(-{$p_ci}.i(vprobe_n) - {$p_ci}.i(vprobe_p))
+  let t_cm = (tv*ti - 1)/(tv + ti + 2)
+
+  foreach mode dm cm
+    let tdb = db(t_$mode)
+    let tph = 180/pi*cph(t_$mode)
+    meas ac f0db_{$mode}_$bank when tdb=0 fall=1
+    meas ac ph0db_{$mode}_$bank find tph at=f0db_{$mode}_$bank
+    meas ac f180_{$mode}_$bank when tph=-180 fall=1
+    meas ac db180_{$mode}_$bank find tdb at=f180_{$mode}_$bank
+    let ugf = f0db_{$mode}_$bank
+    let phase_ugf = ph0db_{$mode}_$bank
+    let gain180 = db180_{$mode}_$bank
+    set ugf_{$mode}_$bank = $&ugf
+    set pm_{$mode}_$bank = "$&phase_ugf"
+    set gm_{$mode}_$bank = $&gain180
+  end
+end
+
+* figures, the worst of the two banks
+let pm_a_deg = 180 + $pm_dm_a
+let pm_b_deg = 180 + $pm_dm_b
+let pm_cm_a_deg = 180 + $pm_cm_a
+let pm_cm_b_deg = 180 + $pm_cm_b
+let ugf_a_mhz = $ugf_dm_a/1e6
+let ugf_b_mhz = $ugf_dm_b/1e6
+let ugf_cm_a_mhz = $ugf_cm_a/1e6
+let ugf_cm_b_mhz = $ugf_cm_b/1e6
+let gm_a_db = -$gm_dm_a
+let gm_b_db = -$gm_dm_b
+let gm_cm_a_db = -$gm_cm_a
+let gm_cm_b_db = -$gm_cm_b
+let pm_deg = (pm_a_deg lt pm_b_deg)*pm_a_deg + (pm_a_deg ge pm_b_deg)*pm_b_deg
+let pm_cm_deg = (pm_cm_a_deg lt pm_cm_b_deg)*pm_cm_a_deg + (pm_cm_a_deg ge pm_cm_b_deg)*pm_cm_b_deg
+let ugf_mhz = (ugf_a_mhz gt ugf_b_mhz)*ugf_a_mhz + (ugf_a_mhz le ugf_b_mhz)*ugf_b_mhz
+let ugf_cm_mhz = (ugf_cm_a_mhz gt ugf_cm_b_mhz)*ugf_cm_a_mhz + (ugf_cm_a_mhz le ugf_cm_b_mhz)*ugf_cm_b_mhz
+let gm_db = (gm_a_db lt gm_b_db)*gm_a_db + (gm_a_db ge gm_b_db)*gm_b_db
+let gm_cm_db = (gm_cm_a_db lt gm_cm_b_db)*gm_cm_a_db + (gm_cm_a_db ge gm_cm_b_db)*gm_cm_b_db
+let out_cm_a_v = $out_cm_a
+let out_cm_b_v = $out_cm_b
+let top_a_v = $top_a
+let top_b_v = $top_b
+let cmfb_a_v = $cmfb_a
+let cmfb_b_v = $cmfb_b
+print out_cm_a_v out_cm_b_v top_a_v top_b_v cmfb_a_v cmfb_b_v
+if $?op_bad
+  echo "loop: operating point off, output common mode more than 0.1 V from vcm"
+else
+  print pm_deg pm_cm_deg ugf_mhz ugf_cm_mhz gm_db gm_cm_db
+  print pm_a_deg pm_b_deg pm_cm_a_deg pm_cm_b_deg
+  print ugf_a_mhz ugf_b_mhz ugf_cm_a_mhz ugf_cm_b_mhz
+  print gm_a_db gm_b_db gm_cm_a_db gm_cm_b_db
+end
+.endc
+.end
