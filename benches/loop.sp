@@ -61,9 +61,9 @@ xmdac vinp vinn vrefp vrefn vcm outp outn fbp fbn ibias pd
 + ota_rst phi1 phi2 vdd 0 mdac
 xcmp fbp fbn vinp vinn cmp_sel cmp_clk cmpp cmpn pd vdd 0 comparator
 
-* dc state of the floating nodes, reached by name, so an extracted mdac must keep xinp, xinn, cmfb and cmref
-* the inductors hold the top plates at vrefp and vcm - cmref across the sense capacitors, as sampling and refresh leave them.
-* at 1 kHz each is 6 Tohm, so the ac analysis sees the bare stage.
+* dc state of the floating nodes
+* the inductors hold the top plates at vrefp and vcm - cmref across the sense capacitors, as sampling and refresh leave them, and are 6 Tohm at 1 kHz, so the ac analysis sees the bare stage.
+* they reach xinp, xinn, cmfb and cmref by name, so an extracted mdac must keep those nets labelled.
 ltop_p xmdac.xinp vrefp 1t
 ltop_n xmdac.xinn vrefp 1t
 lres_p fbp resmid 1t

@@ -53,12 +53,12 @@ xload resp resn vinp vinn cmp_sel cmp_clk loadp loadn pd vdd 0 comparator
 xclkgen clk pd rst_n start cmpp cmpn samp_in amp_a amp_b sel busy
 + a_top a_amp a_in a_sout a_fout a_dacp a_dacn a_clr
 + b_top b_amp b_sout b_fout b_dacp b_dacn b_clr
-+ ota_rst phi1 phi2 cmp_clk cmp_sel lclk lrst_n lstart dec sleep vdd vddl 0 clkgen
++ ota_rst phi1 phi2 cmp_clk cmp_sel lclk lrst_n lstart lhalt dec sleep vdd vddl 0 clkgen
 xheader vddl sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-xlogic lclk lrst_n lstart dec samp_in amp_a amp_b sel busy vddl 0 logic
+xlogic lclk lrst_n lstart lhalt dec samp_in amp_a amp_b sel busy vddl 0 logic
 
 .control
-tran 1n 6.9u 0 5n
+tran 1n 6.9u 0 1n
 meas tran window_a_p find v(resp) at=3.5694u
 meas tran window_a_n find v(resn) at=3.5694u
 meas tran settled_a_p find v(resp) at=4.8551u

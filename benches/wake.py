@@ -16,8 +16,8 @@ NOMINAL = 1.95
 
 def main():
     words, times = read_words((Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text())
-    if words.size < 3:
-        sys.exit(f"wake: {words.size} words, the bench makes 3")
+    if words.size != 2:
+        sys.exit(f"wake: {words.size} words, the bench makes 2")
     codes = to_codes(words, NOMINAL, NOMINAL)
     for word, time, code in zip(words, times, codes):
         print(f"word {word:03x} at {time * 1e6:.3f} us, code {code}")

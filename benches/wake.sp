@@ -1,6 +1,6 @@
 conversion started 5 us after power-down release
 * every node starts at 0 V in power-down; pd falls at 1 us and start rises at 6 us, then the same level is
-* converted twice more and the last word is taken as settled
+* converted once more, 15 us after wake, and that word is taken as settled
 .include ../spice/adc.spice
 
 * supply and references
@@ -35,6 +35,6 @@ xadc vinp vinn vrefp vrefn vcm clk pd start rst_n vdd 0 adc
 
 .control
 save xadc.resp xadc.resn
-tran 1n 37.5u 0 5n uic
+tran 1n 27.5u 0 1n uic
 .endc
 .end

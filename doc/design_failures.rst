@@ -28,3 +28,13 @@ Measures repeated on a dead sequencer
 A deck with both a ``.tran`` card and a ``.control`` block ran the transient twice in batch mode. Icarus
 cannot restart a finished simulation, so the second run had a frozen sequencer, and its measures replaced
 the first run's. Every deck now runs its analysis and measures inside ``.control`` only.
+
+Registers flipped by long time steps
+------------------------------------
+
+With Gear integration the mode registers still flipped once in the whole converter, while their clock was
+high and steady, just before a falling edge of ``e3``. The time step there had grown to the 5 ns ceiling
+during the slow ramp inside the delay cell, and the next step carried the delay cell's output stage and the
+flip-flop's internal clock through their transitions at once, so Newton's method settled on the wrong state
+of the latch. A 1 ns ceiling (or a charge tolerance of 1e-15 C) removed it. Every transient deck now caps
+the step at 1 ns, which costs about 1.7 times the run time.

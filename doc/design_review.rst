@@ -136,3 +136,82 @@ Second review
      - The radix pins take ga(gb - 1)/(ga - 1) and gb(ga - 1)/(gb - 1), which make the product form exact.
      - ``tests/test_monotonic_scan.py`` with plain and corrected words, and a 3-sigma mismatch grid.
      - The plain words fall from 512 to 511 (a listed miss). The corrected words give 0 on the whole grid.
+
+Review of the changed plan
+--------------------------
+
+The changes made while the first converter was built (edge order, OTA reset between banks, CMFB phases, the
+logic rail and reset, isolation, radix pins, correction rule, comparator inputs, gain fit) were reviewed by
+reading against the specification and the plan alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 22 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - At ss, 1.62 V, -40 C the transmission gates are 80 to 450 kOhm near 0.8 to 0.9 V. The Cf switch in the
+       loop then costs 25 to 50 degrees of phase margin, a sampling switch leaves tens of mV after the window,
+       and the OTA reset does nothing in its 10 ns.
+     - critical
+     - Not fixed yet. The gates must reach about 13 kOhm on the feedback switch, 140 kOhm on the sampling
+       switches and 4 kOhm on the output short over 0.4 to 1.2 V at ss.
+     - ``loop``, ``settle``, ``gain`` and ``convert`` at ss_1v62_m40C; an on-resistance sweep at the crossings.
+     - Open, listed in signoff/pending.
+   * - C2
+     - The radix pins would be swapped if the Horner multiplier were taken from the bank of the step after the
+       decision being added; at ga = 1.952, gb = 1.948 code 512 then falls to 511.
+     - major
+     - No change. The multiplier for adding decision c is the gain of the bank that applies it, as in
+       ``kowhai.reconstruct``. ``recon.sv`` must follow the same order.
+     - ``tests/test_monotonic_scan.py``: the words as loaded give no falling code, the swapped words give 1 to 5.
+     - Checked; ``recon.sv`` is not built.
+   * - C3
+     - Finite OTA gain makes each bank's DAC step g - eta, not g - 1, so the two-point fit reads bank A high by
+       about 2.4 (1 - eta). At 66 dB that is 0.0026 and costs about 3 dB of SNDR.
+     - major
+     - Fit gain, DAC step and offset of each bank from three points each (one longer conversion), and take the
+       step into the model and the radix words.
+     - ``gain`` bench; a synthetic record with k = g - 0.999 must return g within 1e-5.
+     - Open. The present OTA has 75 to 79 dB, which leaves about 7e-4.
+   * - C4
+     - pd raised in the middle of a conversion let clkgen force the remaining decisions while the logic
+       finished, corrected and flagged the word.
+     - major
+     - The sequencer takes pd (``halt``) from always-on clkgen and drops a conversion that pd cuts short.
+     - Logic bench case with pd in cycle 5; whole-converter deck with the same.
+     - Fixed in ``seq.sv``; both tests are not built.
+   * - C5
+     - busy fell in the cycle in which the result appears, so the rail could drop before the result is read,
+       and the logic's outputs are not isolated.
+     - major
+     - busy now stays high one cycle past the reconstruction (13 cycles). Always-on isolation of code, raw and
+       valid comes with ``recon.sv``.
+     - Logic bench; ``supply`` bench output levels.
+     - Partly fixed; output isolation not built.
+   * - C6
+     - With pd released just before a rising edge, the CMFB preset ends 1.43 us after release, near the bias
+       start-up budget, and a start held high begins a conversion then.
+     - minor
+     - The bias starts in 0.2 to 0.3 us (``startup`` bench), well inside the preset. A start gate of 5 us is
+       left to the user, as the specification sets the wake row at 5 us.
+     - ``wake`` bench at every corner.
+     - See signoff/pending.
+   * - C7
+     - The DAC switches might close while the sampling switches still join the bank to the OTA output.
+     - minor
+     - No change: the DAC switches close at e3 with the rest of the amplify configuration, after every
+       sampling switch opened at e2.
+     - Whole-converter decks.
+     - Checked by reading clkgen.
+   * - C8
+     - The header stays on if the clock stops together with pd while busy is high.
+     - minor
+     - The clock must run until busy falls, which the datasheet states.
+     - ``supply`` bench.
+     - Documented.

@@ -4,6 +4,7 @@ module seq (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        halt,
     input  logic        dec,
     output logic        samp_in,
     output logic        amp_a,
@@ -15,7 +16,7 @@ module seq (
 );
 
     localparam int LAST = 13;
-    localparam int TAIL = 12;
+    localparam int TAIL = 13;
 
     // mode for the next cycle is decided here and takes effect at the rising edge
     logic [3:0]  cycle;
@@ -29,7 +30,10 @@ module seq (
     always_comb begin
         next_active = active;
         next_cycle  = cycle;
-        if (active && cycle != LAST[3:0]) begin
+        if (halt) begin
+            next_active = 1'b0;
+            next_cycle  = 4'd0;
+        end else if (active && cycle != LAST[3:0]) begin
             next_cycle = cycle + 4'd1;
         end else if (start) begin
             next_active = 1'b1;
@@ -64,7 +68,7 @@ module seq (
             word  <= '0;
             raw   <= '0;
             valid <= 1'b0;
-        end else if (active && cycle >= 4'd1 && cycle <= 4'd12) begin
+        end else if (active && !halt && cycle >= 4'd1 && cycle <= 4'd12) begin
             word <= {word[9:0], dec};
             if (cycle == 4'd12) begin
                 raw   <= {word, dec};
@@ -73,11 +77,12 @@ module seq (
         end
     end
 
-    // reconstruction of a word runs for TAIL cycles after it is complete
+    // a word cut short by power-down is dropped; a finished one is reconstructed for TAIL cycles,
+    // and busy stays high one cycle past the result so the rail outlives it
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tail <= '0;
-        end else if (active && cycle == 4'd12) begin
+        end else if (active && !halt && cycle == 4'd12) begin
             tail <= TAIL[3:0];
         end else if (tail != 4'd0) begin
             tail <= tail - 4'd1;

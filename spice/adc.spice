@@ -17,11 +17,11 @@ xcmp resp resn vinp vinn cmp_sel cmp_clk cmpp cmpn pd vdd vss comparator
 xclkgen clk pd rst_n start cmpp cmpn samp_in amp_a amp_b sel busy
 + a_top a_amp a_in a_sout a_fout a_dacp a_dacn a_clr
 + b_top b_amp b_sout b_fout b_dacp b_dacn b_clr
-+ ota_rst phi1 phi2 cmp_clk cmp_sel lclk lrst_n lstart dec sleep vdd vddl vss clkgen
++ ota_rst phi1 phi2 cmp_clk cmp_sel lclk lrst_n lstart lhalt dec sleep vdd vddl vss clkgen
 
 * logic rail: high-vt header, off only once pd is high and the logic is idle
 xheader vddl sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 xdecap vss vddl vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
-xlogic lclk lrst_n lstart dec samp_in amp_a amp_b sel busy vddl vss logic
+xlogic lclk lrst_n lstart lhalt dec samp_in amp_a amp_b sel busy vddl vss logic
 .ends adc

@@ -15,7 +15,7 @@ xo2 d vss vss vdd vdd y sky130_fd_sc_hd__inv_1
 .subckt clkgen clk pd rst_n start cmpp cmpn samp_in amp_a amp_b sel busy
 + a_top a_amp a_in a_sout a_fout a_dacp a_dacn a_clr
 + b_top b_amp b_sout b_fout b_dacp b_dacn b_clr
-+ ota_rst phi1 phi2 cmp_clk cmp_sel lclk lrst_n lstart dec sleep vdd vddl vss
++ ota_rst phi1 phi2 cmp_clk cmp_sel lclk lrst_n lstart lhalt dec sleep vdd vddl vss
 
 * always-on: sleep latch holds the logic rail on while busy, then keeps it off until pd falls
 xpdb pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1
@@ -32,6 +32,7 @@ xar3 clk ar2 pdb vss vss vdd vdd ar3 sky130_fd_sc_hd__dfrtp_1
 xpreset ar3 vss vss vdd vdd preset sky130_fd_sc_hd__inv_1
 xlclk clk vss vss vdd vdd lclk sky130_fd_sc_hd__buf_2
 xlstart start pdb vss vss vdd vdd lstart sky130_fd_sc_hd__and2_1
+xlhalt pd vss vss vdd vdd lhalt sky130_fd_sc_hd__buf_1
 
 * switched rail: edges of the cycle
 xck clk vss vss vddl vddl ck sky130_fd_sc_hd__buf_2

@@ -50,3 +50,10 @@ def test_codes_fall_without_correction():
 def test_dnl_at_195():
     assert abs(ramp_scan(1.95, 1.95, (1.95, 1.95)).worst_dnl) == pytest.approx(0.62, abs=0.02)
     assert abs(ramp_scan(1.95, 1.95, (1.95, 1.95), corrected=False).worst_dnl) == pytest.approx(0.28, abs=0.02)
+
+
+@pytest.mark.parametrize("ga, gb", [(1.952, 1.948), (1.948, 1.952), (1.954, 1.942)])
+def test_radix_words_follow_the_bank_that_applies_the_decision(ga, gb):
+    words = radix_words(ga, gb)
+    assert ramp_scan(ga, gb, words).nonmonotonic == 0
+    assert ramp_scan(ga, gb, words[::-1]).nonmonotonic > 0
