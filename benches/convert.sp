@@ -35,6 +35,6 @@ xadc vinp vinn vrefp vrefn vcm clk pd start rst_n vdd 0 adc
 
 .control
 save xadc.resp xadc.resn
-tran 1n 21.2u 0 1n
+tran 1n 21.2u 0 5n
 .endc
 .end

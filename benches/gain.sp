@@ -54,7 +54,7 @@ xlogic lclk lrst_n lstart lhalt dec samp_in amp_a amp_b sel busy vddl 0 logic
 * cycle c ends at (4 + c) periods
 
 .control
-tran 1n 5.72u 0 1n
+tran 1n 5.72u 0 5n
 meas tran r1p find v(resp) at=3.5663u
 meas tran r1n find v(resn) at=3.5663u
 meas tran r2p find v(resp) at=4.2806u

@@ -58,7 +58,7 @@ xheader vddl sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=5.8 as=5.8
 xlogic lclk lrst_n lstart lhalt dec samp_in amp_a amp_b sel busy vddl 0 logic
 
 .control
-tran 1n 6.9u 0 1n
+tran 1n 6.9u 0 5n
 meas tran window_a_p find v(resp) at=3.5694u
 meas tran window_a_n find v(resn) at=3.5694u
 meas tran settled_a_p find v(resp) at=4.8551u

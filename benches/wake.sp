@@ -35,6 +35,6 @@ xadc vinp vinn vrefp vrefn vcm clk pd start rst_n vdd 0 adc
 
 .control
 save xadc.resp xadc.resn
-tran 1n 27.5u 0 1n uic
+tran 1n 27.5u 0 5n uic
 .endc
 .end

@@ -32,9 +32,11 @@ the first run's. Every deck now runs its analysis and measures inside ``.control
 Registers flipped by long time steps
 ------------------------------------
 
-With Gear integration the mode registers still flipped once in the whole converter, while their clock was
-high and steady, just before a falling edge of ``e3``. The time step there had grown to the 5 ns ceiling
-during the slow ramp inside the delay cell, and the next step carried the delay cell's output stage and the
-flip-flop's internal clock through their transitions at once, so Newton's method settled on the wrong state
-of the latch. A 1 ns ceiling (or a charge tolerance of 1e-15 C) removed it. Every transient deck now caps
-the step at 1 ns, which costs about 1.7 times the run time.
+With Gear integration the mode registers still flipped now and then in the whole converter, while their clock
+was high and steady, just before a falling edge of ``e3``. The time step there had grown during the slow ramp
+inside the delay cell, and the next step carried the delay cell's output stage and the flip-flop's internal
+clock through their transitions at once, so Newton's method settled on the wrong state of the latch. The
+internal nodes of a kit flip-flop hold about 2 fC, below ngspice's default charge tolerance of 10 fC, so the
+truncation-error check never held the step back for them. A 1 ns step ceiling removed the first case but not
+others (16 tt mismatch samples of the gain bench gave six wrong gains). A charge tolerance of 1e-15 C
+(``chgtol`` in ``[spice]``) gave 17 clean runs out of 17 at tt and costs about 1.8 times the run time.
