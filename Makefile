@@ -1,10 +1,13 @@
 SIGNOFF_CONFIG := signoff/kowhai_radix.toml
+CROSSINGS := benches/crossings.toml
 CORNER ?= tt_1v80_27C
 PYTHON ?= python3
+CROSSING_CORNERS := ss_1v62_85C ff_1v62_85C ff_1v98_m40C ss_1v62_m40C_rclow ff_1v98_85C_rchigh
+CROSSING_BENCHES := offset startup loop
 
-.PHONY: all rtl netlists test convert signoff sim clean
+.PHONY: all rtl netlists decks test convert signoff sim crossings clean
 
-all: rtl netlists
+all: rtl netlists decks
 
 rtl: build/rtl/cosim.vvp
 
@@ -18,14 +21,31 @@ netlists: spice/capbank.spice
 spice/capbank.spice: spice/capbank.py
 	$(PYTHON) spice/capbank.py
 
+decks: benches/gain.sp benches/settle.sp
+
+benches/gain.sp benches/settle.sp: benches/schedule.py
+	$(PYTHON) benches/schedule.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
+# signoff sim exits non-zero while a row of the bench has no figure (model_diff_lsb until the model exists)
 convert: rtl
-	signoff sim $(SIGNOFF_CONFIG) convert --corner $(CORNER) --schematic
+	signoff sim $(SIGNOFF_CONFIG) convert --corner $(CORNER) --schematic --samples 0; status=$$?; \
+	sed -n '/^level (V)/,/^code_error_lsb/p' build/signoff/kowhai_radix.sim.convert/spec/convert/$(CORNER)/run.log; \
+	exit $$status
 
 sim: rtl
-	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --schematic
+	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --schematic --samples 0
+
+# the shortest bench of each block at the corners that signoff leaves out; figures go to doc/verification.rst
+crossings: rtl
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --schematic --samples 0 \
+	        > build/crossings/$$bench.$$corner.log 2>&1; \
+	    echo "$$bench $$corner exit $$?"; grep -h "^row\|^$$bench " build/crossings/$$bench.$$corner.log; \
+	done; done
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)

@@ -1,4 +1,4 @@
-mdac loop gain in amplify, differential and common mode, bank a then bank b
+mdac loop gain in amplify, differential and common mode, each bank at mid-scale and at both residue extremes
 
 * supply and references
 vdd vdd 0 {vdd}
@@ -66,12 +66,21 @@ xcmp fbp fbn vinp vinn cmp_sel cmp_clk cmpp cmpn pd vdd 0 comparator
 * they reach xinp, xinn, cmfb and cmref by name, so an extracted mdac must keep those nets labelled.
 ltop_p xmdac.xinp vrefp 1t
 ltop_n xmdac.xinn vrefp 1t
-lres_p fbp resmid 1t
-lres_n fbn resmid 1t
+* the residue swing moves both outputs apart by swing, in volts differential
+lres_p fbp resp_dc 1t
+lres_n fbn resn_dc 1t
+vswing_p resp_dc resmid dc 0
+vswing_n resmid resn_dc dc 0
 eshift resmid cmfb_dc vcm xmdac.cmref 1
 lcmfb cmfb_dc xmdac.cmfb 1t
 
 .control
+set pm_worst = 360
+set ugf_worst = 0
+set gm_worst = 1000
+set pm_cm_worst = 360
+set ugf_cm_worst = 0
+set gm_cm_worst = 1000
 save v(outp) v(outn) v(fbp) v(fbn) v(vcm) v(xmdac.xinp) v(xmdac.xinn) v(xmdac.cmfb) i(vprobe_p) i(vprobe_n)
 foreach bank a b
   strcmp other $bank b
@@ -79,107 +88,125 @@ foreach bank a b
     alter vbank dc = 0
   end
 
-  * operating point
-  op
-  let out_cm = (v(outp) + v(outn))/2
-  let top_cm = (v(xmdac.xinp) + v(xmdac.xinn))/2
-  set out_cm_$bank = $&out_cm
-  set top_$bank = $&top_cm
-  let cmfb = v(xmdac.cmfb)
-  set cmfb_$bank = $&cmfb
-  if abs(out_cm - v(vcm)) gt 0.1
-    set op_bad = 1
-  end
+  foreach point mid high low
+    let swing = 0
+    strcmp high $point high
+    if $high eq 0
+      let swing = 0.8
+    end
+    strcmp low $point low
+    if $low eq 0
+      let swing = -0.8
+    end
+    let half = swing/2
+    set swing_value = "$&swing"
+    alter vswing_p dc = $&half
+    alter vswing_n dc = $&half
+    set case = {$bank}_$point
 
-  * differential mode: voltage, then current injection
-  alter @vprobe_p[acmag] = 1
-  alter @vprobe_n[acmag] = 1
-  alter @vprobe_n[acphase] = 180
-  ac dec 20 1k 10g
-  set p_dv = $curplot
-  alter @vprobe_p[acmag] = 0
-  alter @vprobe_n[acmag] = 0
-  alter @iprobe_p[acmag] = 1
-  alter @iprobe_n[acmag] = 1
-  alter @iprobe_n[acphase] = 180
-  ac dec 20 1k 10g
-  set p_di = $curplot
+    * operating point
+    op
+    let out_cm = (v(outp) + v(outn))/2
+    let out_dm = v(outp) - v(outn)
+    if abs(out_cm - v(vcm)) gt 0.1
+      set op_bad = 1
+    end
+    set out_cm_now = "$&out_cm"
+    set out_dm_now = "$&out_dm"
+    if abs(out_dm - $swing_value) gt 0.02
+      set op_bad = 1
+    end
 
-  * common mode: voltage, then current injection
-  alter @iprobe_p[acmag] = 0
-  alter @iprobe_n[acmag] = 0
-  alter @iprobe_n[acphase] = 0
-  alter @vprobe_p[acmag] = 1
-  alter @vprobe_n[acmag] = 1
-  alter @vprobe_n[acphase] = 0
-  ac dec 20 1k 10g
-  set p_cv = $curplot
-  alter @vprobe_p[acmag] = 0
-  alter @vprobe_n[acmag] = 0
-  alter @iprobe_p[acmag] = 1
-  alter @iprobe_n[acmag] = 1
-  ac dec 20 1k 10g
-  set p_ci = $curplot
-  alter @iprobe_p[acmag] = 0
-  alter @iprobe_n[acmag] = 0
+    * differential mode: voltage, then current injection
+    alter @vprobe_p[acmag] = 1
+    alter @vprobe_n[acmag] = 1
+    alter @vprobe_n[acphase] = 180
+    ac dec 20 1k 10g
+    set p_dv = $curplot
+    alter @vprobe_p[acmag] = 0
+    alter @vprobe_n[acmag] = 0
+    alter @iprobe_p[acmag] = 1
+    alter @iprobe_n[acmag] = 1
+    alter @iprobe_n[acphase] = 180
+    ac dec 20 1k 10g
+    set p_di = $curplot
 
-  * middlebrook combination of the two injections
-  let tv = -({$p_dv}.v(outp) - {$p_dv}.v(outn))/({$p_dv}.v(fbp) - {$p_dv}.v(fbn))
-  let ti = (2 + {$p_di}.i(vprobe_p) - {$p_di}.i(vprobe_n))/({$p_di}.i(vprobe_n) - {$p_di}.i(vprobe_p))
-  let t_dm = (tv*ti - 1)/(tv + ti + 2)
-  let tv = -({$p_cv}.v(outp) + {$p_cv}.v(outn))/({$p_cv}.v(fbp) + {$p_cv}.v(fbn))
-  let ti = (2 + {$p_ci}.i(vprobe_p) + {$p_ci}.i(vprobe_n))/(-{$p_ci}.i(vprobe_n) - {$p_ci}.i(vprobe_p))
-  let t_cm = (tv*ti - 1)/(tv + ti + 2)
+    * common mode: voltage, then current injection
+    alter @iprobe_p[acmag] = 0
+    alter @iprobe_n[acmag] = 0
+    alter @iprobe_n[acphase] = 0
+    alter @vprobe_p[acmag] = 1
+    alter @vprobe_n[acmag] = 1
+    alter @vprobe_n[acphase] = 0
+    ac dec 20 1k 10g
+    set p_cv = $curplot
+    alter @vprobe_p[acmag] = 0
+    alter @vprobe_n[acmag] = 0
+    alter @iprobe_p[acmag] = 1
+    alter @iprobe_n[acmag] = 1
+    ac dec 20 1k 10g
+    set p_ci = $curplot
+    alter @iprobe_p[acmag] = 0
+    alter @iprobe_n[acmag] = 0
 
-  foreach mode dm cm
-    let tdb = db(t_$mode)
-    let tph = 180/pi*cph(t_$mode)
-    meas ac f0db_{$mode}_$bank when tdb=0 fall=1
-    meas ac ph0db_{$mode}_$bank find tph at=f0db_{$mode}_$bank
-    meas ac f180_{$mode}_$bank when tph=-180 fall=1
-    meas ac db180_{$mode}_$bank find tdb at=f180_{$mode}_$bank
-    let ugf = f0db_{$mode}_$bank
-    let phase_ugf = ph0db_{$mode}_$bank
-    let gain180 = db180_{$mode}_$bank
-    set ugf_{$mode}_$bank = $&ugf
-    set pm_{$mode}_$bank = "$&phase_ugf"
-    set gm_{$mode}_$bank = $&gain180
+    * middlebrook combination of the two injections
+    let tv = -({$p_dv}.v(outp) - {$p_dv}.v(outn))/({$p_dv}.v(fbp) - {$p_dv}.v(fbn))
+    let ti = (2 + {$p_di}.i(vprobe_p) - {$p_di}.i(vprobe_n))/({$p_di}.i(vprobe_n) - {$p_di}.i(vprobe_p))
+    let t_dm = (tv*ti - 1)/(tv + ti + 2)
+    let tv = -({$p_cv}.v(outp) + {$p_cv}.v(outn))/({$p_cv}.v(fbp) + {$p_cv}.v(fbn))
+    let ti = (2 + {$p_ci}.i(vprobe_p) + {$p_ci}.i(vprobe_n))/(-{$p_ci}.i(vprobe_n) - {$p_ci}.i(vprobe_p))
+    let t_cm = (tv*ti - 1)/(tv + ti + 2)
+
+    foreach mode dm cm
+      let tdb = db(t_$mode)
+      let tph = 180/pi*cph(t_$mode)
+      meas ac f0db when tdb=0 fall=1
+      meas ac ph0db find tph at=f0db
+      meas ac f180 when tph=-180 fall=1
+      meas ac db180 find tdb at=f180
+      let pm_now = 180 + ph0db
+      let ugf_now = f0db/1e6
+      let gm_now = -db180
+      echo "loop {$mode} $case: pm $&pm_now deg, ugf $&ugf_now MHz, gm $&gm_now dB, out_dm $out_dm_now V, out_cm $out_cm_now V"
+
+      * worst so far, kept in variables because every analysis starts a new plot
+      strcmp differential $mode dm
+      if $differential eq 0
+        let pm_old = $pm_worst
+        let ugf_old = $ugf_worst
+        let gm_old = $gm_worst
+      else
+        let pm_old = $pm_cm_worst
+        let ugf_old = $ugf_cm_worst
+        let gm_old = $gm_cm_worst
+      end
+      let pm_new = (pm_now lt pm_old)*pm_now + (pm_now ge pm_old)*pm_old
+      let ugf_new = (ugf_now gt ugf_old)*ugf_now + (ugf_now le ugf_old)*ugf_old
+      let gm_new = (gm_now lt gm_old)*gm_now + (gm_now ge gm_old)*gm_old
+      if $differential eq 0
+        set pm_worst = "$&pm_new"
+        set ugf_worst = "$&ugf_new"
+        set gm_worst = "$&gm_new"
+      else
+        set pm_cm_worst = "$&pm_new"
+        set ugf_cm_worst = "$&ugf_new"
+        set gm_cm_worst = "$&gm_new"
+      end
+    end
   end
 end
 
-* figures, the worst of the two banks
-let pm_a_deg = 180 + $pm_dm_a
-let pm_b_deg = 180 + $pm_dm_b
-let pm_cm_a_deg = 180 + $pm_cm_a
-let pm_cm_b_deg = 180 + $pm_cm_b
-let ugf_a_mhz = $ugf_dm_a/1e6
-let ugf_b_mhz = $ugf_dm_b/1e6
-let ugf_cm_a_mhz = $ugf_cm_a/1e6
-let ugf_cm_b_mhz = $ugf_cm_b/1e6
-let gm_a_db = -$gm_dm_a
-let gm_b_db = -$gm_dm_b
-let gm_cm_a_db = -$gm_cm_a
-let gm_cm_b_db = -$gm_cm_b
-let pm_deg = (pm_a_deg lt pm_b_deg)*pm_a_deg + (pm_a_deg ge pm_b_deg)*pm_b_deg
-let pm_cm_deg = (pm_cm_a_deg lt pm_cm_b_deg)*pm_cm_a_deg + (pm_cm_a_deg ge pm_cm_b_deg)*pm_cm_b_deg
-let ugf_mhz = (ugf_a_mhz gt ugf_b_mhz)*ugf_a_mhz + (ugf_a_mhz le ugf_b_mhz)*ugf_b_mhz
-let ugf_cm_mhz = (ugf_cm_a_mhz gt ugf_cm_b_mhz)*ugf_cm_a_mhz + (ugf_cm_a_mhz le ugf_cm_b_mhz)*ugf_cm_b_mhz
-let gm_db = (gm_a_db lt gm_b_db)*gm_a_db + (gm_a_db ge gm_b_db)*gm_b_db
-let gm_cm_db = (gm_cm_a_db lt gm_cm_b_db)*gm_cm_a_db + (gm_cm_a_db ge gm_cm_b_db)*gm_cm_b_db
-let out_cm_a_v = $out_cm_a
-let out_cm_b_v = $out_cm_b
-let top_a_v = $top_a
-let top_b_v = $top_b
-let cmfb_a_v = $cmfb_a
-let cmfb_b_v = $cmfb_b
-print out_cm_a_v out_cm_b_v top_a_v top_b_v cmfb_a_v cmfb_b_v
+* figures, the worst of both banks and the three points
+let pm_deg = $pm_worst
+let pm_cm_deg = $pm_cm_worst
+let ugf_mhz = $ugf_worst
+let ugf_cm_mhz = $ugf_cm_worst
+let gm_db = $gm_worst
+let gm_cm_db = $gm_cm_worst
 if $?op_bad
-  echo "loop: operating point off, output common mode more than 0.1 V from vcm"
+  echo "loop: operating point off, output common mode more than 0.1 V from vcm or swing more than 20 mV from its target"
 else
   print pm_deg pm_cm_deg ugf_mhz ugf_cm_mhz gm_db gm_cm_db
-  print pm_a_deg pm_b_deg pm_cm_a_deg pm_cm_b_deg
-  print ugf_a_mhz ugf_b_mhz ugf_cm_a_mhz ugf_cm_b_mhz
-  print gm_a_db gm_b_db gm_cm_a_db gm_cm_b_db
 end
 .endc
 .end

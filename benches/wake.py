@@ -1,27 +1,48 @@
 #!/usr/bin/env python3
-"""Post script of the wake bench: the first word against the last, both reconstructed with nominal radix words."""
+"""Command bench: a conversion started within 5 us of power-down release against a settled one of the same run."""
 
-import os
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from command import ROOT, folder, simulate_all
+
 sys.path.insert(0, str(ROOT))
 
 from kowhai import to_codes  # noqa: E402
-from kowhai.bench import read_words  # noqa: E402
+from kowhai.bench import ideal_codes, read_figures, read_words  # noqa: E402
 
-NOMINAL = 1.95
+LEVEL = 0.45078125
+RELEASE = 0.72e-6
+PERIOD = 714.28e-9
+# the word is ready at the falling edge of cycle 12
+WORD_AFTER_START = 12.5 * PERIOD
+REFERENCE_LSB = 3
 
 
 def main():
-    words, times = read_words((Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text())
+    where = folder()
+    gain, wake = simulate_all([("gain", "gain.sp", ""), ("wake", "wake.sp", f".param level={LEVEL}")], where)
+
+    gains = read_figures(gain, ["gain_a", "gain_b"])
+    words, times = read_words(wake)
     if words.size != 2:
         sys.exit(f"wake: {words.size} words, the bench makes 2")
-    codes = to_codes(words, NOMINAL, NOMINAL)
+    codes = to_codes(words, gains["gain_a"], gains["gain_b"])
+    ideal = int(ideal_codes([LEVEL])[0])
     for word, time, code in zip(words, times, codes):
         print(f"word {word:03x} at {time * 1e6:.3f} us, code {code}")
-    print(f"error_lsb = {abs(int(codes[0]) - int(codes[-1]))}")
+
+    start_us = 1e6 * (times[0] - WORD_AFTER_START - RELEASE)
+    reference = abs(int(codes[1]) - ideal)
+    print(f"gain_a = {gains['gain_a']:.6f}")
+    print(f"gain_b = {gains['gain_b']:.6f}")
+    print(f"start_after_release_us = {start_us:.3f}")
+    print(f"ideal_code = {ideal}")
+    print(f"reference_error_lsb = {reference}")
+    print(f"error_lsb = {abs(int(codes[0]) - int(codes[1]))}")
+    if start_us > 5.0:
+        sys.exit(f"wake: the first conversion starts {start_us:.3f} us after release, later than 5 us")
+    if reference > REFERENCE_LSB:
+        sys.exit(f"wake: the settled reference is {reference} LSB from the ideal code, more than {REFERENCE_LSB}")
 
 
 if __name__ == "__main__":

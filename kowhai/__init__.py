@@ -4,15 +4,15 @@ from .estimate import RadixEstimate, estimate_radix
 from .linearity import RampScan, scan_ramp, transition_step
 from .reconstruct import (
     exact_weights,
-    from_q15,
+    exact_words,
+    from_word,
     full_scale_sum,
     multipliers,
     product_weights,
-    radix_words,
     reconstruct,
     requantize,
     to_codes,
-    to_q15,
+    to_word,
 )
 from .words import WIDTH, check_words, pack_word, unpack_bits
 
@@ -26,18 +26,18 @@ __all__ = [
     "correct",
     "estimate_radix",
     "exact_weights",
-    "from_q15",
+    "exact_words",
+    "from_word",
     "full_scale_sum",
     "multipliers",
     "n0",
     "pack_word",
     "product_weights",
-    "radix_words",
     "reconstruct",
     "requantize",
     "scan_ramp",
     "to_codes",
-    "to_q15",
+    "to_word",
     "transition_step",
     "unpack_bits",
 ]

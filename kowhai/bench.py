@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .checks import check_levels
-from .reconstruct import radix_words, to_codes
+from .reconstruct import to_codes
 from .words import check_words
 
 RAW_LINE = re.compile(r"^kowhai raw (\S+) at (\S+)\s*$")
@@ -56,26 +56,32 @@ def ideal_codes(levels, bits=10):
     return np.clip(np.floor(scale * (vin + FULL_SCALE / 2) / FULL_SCALE), 0, scale - 1).astype(np.int64)
 
 
-def code_errors(words, levels, gain_a, gain_b):
-    """Codes of raw words reconstructed with the radix words of the measured bank gains, less the ideal codes."""
+def code_errors(words, levels, gain_a, gain_b, mode="product"):
+    """Codes of raw words reconstructed with the measured bank gains, less the ideal codes.
+
+    The product form takes the gains themselves as radix words; mode "exact" takes the flip-around words.
+    """
     words = check_words(words)
     vin = check_levels(levels)
     if words.shape != vin.shape:
         raise ValueError(f"{words.size} words for {vin.size} levels")
-    codes = to_codes(words, *radix_words(gain_a, gain_b))
+    codes = to_codes(words, gain_a, gain_b, mode=mode)
     return codes, codes - ideal_codes(vin)
 
 
-def inline_deck(path, root, seen=()):
-    """A deck's lines with the project's .include files read in and $ROOT replaced, as signoff reads a deck."""
+def inline_deck(path, root, seen=(), skip=()):
+    """A deck's lines with the project's .include files read in and $ROOT replaced, as signoff reads a deck.
+
+    Includes of files in skip (resolved paths) are dropped, as signoff drops a deck's copies of its cells.
+    """
     path = Path(path)
     if path in seen:
         raise ValueError(f"{path} includes itself")
     lines = []
     for line in path.read_text().replace("$ROOT", str(root)).splitlines():
         match = INCLUDE_LINE.match(line)
-        if match:
-            lines += inline_deck(path.parent / match[1], root, (*seen, path))
-        else:
+        if not match:
             lines.append(line)
+        elif (path.parent / match[1]).resolve() not in skip:
+            lines += inline_deck(path.parent / match[1], root, (*seen, path), skip)
     return lines

@@ -4,14 +4,27 @@ from .checks import check_gain
 from .correct import correct, n0
 from .words import WIDTH, check_words, unpack_bits
 
-Q15_ONE = 1 << 15
+# radix pins: unsigned 2.14, which holds the exact words of every legal pair of bank gains (up to 2.03)
+WORD_BITS = 16
+WORD_ONE = 1 << 14
 
 
-def multipliers(ga, gb):
+def check_pin(value, name):
+    """A radix word: a bank gain in the product form, or an exact word, which may exceed 2."""
+    try:
+        word = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not (1.0 < word < (1 << WORD_BITS) / WORD_ONE):
+        raise ValueError(f"radix word {name} = {word} lies outside (1, 4)")
+    return word
+
+
+def multipliers(wa, wb):
     """Horner multiplier for adding decision c = 1..12 (the first is unused): bank A for odd c, bank B for even c."""
-    ga = check_gain(ga, "ga")
-    gb = check_gain(gb, "gb")
-    return np.array([ga if c % 2 else gb for c in range(1, WIDTH + 1)])
+    wa = check_pin(wa, "wa")
+    wb = check_pin(wb, "wb")
+    return np.array([wa if c % 2 else wb for c in range(1, WIDTH + 1)])
 
 
 def product_weights(ga, gb):
@@ -30,14 +43,11 @@ def exact_weights(ga, gb):
     return (gains - 1.0) * later
 
 
-def radix_words(ga, gb):
-    """Multipliers that make the product form proportional to the exact flip-around weights of banks ga and gb."""
+def exact_words(ga, gb):
+    """Second mode: multipliers that make the product form proportional to the exact flip-around weights."""
     ga = check_gain(ga, "ga")
     gb = check_gain(gb, "gb")
-    words = ga * (gb - 1.0) / (ga - 1.0), gb * (ga - 1.0) / (gb - 1.0)
-    if not all(1.0 < word < 2.0 for word in words):
-        raise ValueError(f"radix words {words[0]:.5f} and {words[1]:.5f} of ga = {ga} and gb = {gb} fall outside (1, 2)")
-    return words
+    return ga * (gb - 1.0) / (ga - 1.0), gb * (ga - 1.0) / (gb - 1.0)
 
 
 def reconstruct(words, ga, gb):
@@ -62,23 +72,32 @@ def requantize(values, ga, gb, bits=10):
     return np.clip(codes, 0, scale - 1).astype(np.int64)
 
 
-def to_codes(words, ga, gb, corrected=True, bits=10):
-    """Output codes of raw words with multipliers ga and gb, corrected with n0 of their mean."""
+def to_codes(words, ga, gb, corrected=True, bits=10, mode="product"):
+    """Output codes of raw words from bank gains ga and gb, corrected with n0 of their mean.
+
+    The product form takes the gains as radix words, as the specification's weights do; mode "exact" takes the
+    flip-around words of exact_words.
+    """
     array = check_words(words)
+    ga = check_gain(ga, "ga")
+    gb = check_gain(gb, "gb")
+    if mode not in ("product", "exact"):
+        raise ValueError(f"unknown reconstruction mode {mode!r}")
+    pins = (ga, gb) if mode == "product" else exact_words(ga, gb)
     if corrected:
-        array = correct(array, n0(0.5 * (check_gain(ga, "ga") + check_gain(gb, "gb"))))
-    return requantize(reconstruct(array, ga, gb), ga, gb, bits)
+        array = correct(array, n0(0.5 * (ga + gb)))
+    return requantize(reconstruct(array, *pins), *pins, bits)
 
 
-def to_q15(value):
-    """Radix word as the logic's unsigned 1.15 integer."""
+def to_word(value):
+    """A radix pin as the logic's unsigned 2.14 integer."""
     number = float(value)
-    if not (0.0 <= number < 2.0):
-        raise ValueError(f"{number} does not fit unsigned 1.15")
-    return min(int(round(number * Q15_ONE)), 2 * Q15_ONE - 1)
+    if not (0.0 <= number < (1 << WORD_BITS) / WORD_ONE):
+        raise ValueError(f"{number} does not fit unsigned 2.14")
+    return min(int(round(number * WORD_ONE)), (1 << WORD_BITS) - 1)
 
 
-def from_q15(code):
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not (0 <= code < 2 * Q15_ONE):
-        raise ValueError(f"an unsigned 1.15 word is an integer in 0..65535, got {code!r}")
-    return int(code) / Q15_ONE
+def from_word(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not (0 <= code < 1 << WORD_BITS):
+        raise ValueError(f"an unsigned 2.14 word is an integer in 0..65535, got {code!r}")
+    return int(code) / WORD_ONE

@@ -80,3 +80,31 @@ def test_inline_of_a_missing_file_fails(tmp_path):
     (tmp_path / "deck.sp").write_text("title\n.include gone.spice\n")
     with pytest.raises(FileNotFoundError):
         inline_deck(tmp_path / "deck.sp", tmp_path)
+
+
+# words of an ideal flip-around converter with ga = 1.94 and gb = 1.956
+BANK_WORDS = [0x245, 0x6E0, 0x985, 0xCA9, 0xFAD]
+BANK_LEVELS = [-0.56484375, -0.09609375, 0.13828125, 0.45078125, 0.76328125]
+
+
+@pytest.mark.parametrize("ga, gb, mode, expected", [
+    (1.94, 1.956, "product", [150, 448, 602, 800, 1000]),
+    (1.956, 1.94, "product", [150, 449, 601, 800, 1000]),
+    (1.94, 1.956, "exact", [150, 450, 600, 800, 1000]),
+    (1.956, 1.94, "exact", [151, 447, 603, 800, 1000]),
+])
+def test_codes_follow_the_bank_order(ga, gb, mode, expected):
+    codes, _ = code_errors(BANK_WORDS, BANK_LEVELS, ga, gb, mode)
+    assert codes.tolist() == expected
+
+
+def test_unknown_mode_fails():
+    with pytest.raises(ValueError):
+        code_errors(BANK_WORDS, BANK_LEVELS, 1.94, 1.956, "binary")
+
+
+def test_inline_drops_skipped_cells(tmp_path):
+    (tmp_path / "cell.spice").write_text(".subckt cell a\n.ends\n")
+    (tmp_path / "deck.sp").write_text("title\n.include cell.spice\nx1 a cell\n")
+    lines = inline_deck(tmp_path / "deck.sp", tmp_path, skip={(tmp_path / "cell.spice").resolve()})
+    assert lines == ["title", "x1 a cell"]

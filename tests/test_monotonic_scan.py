@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kowhai import convert, from_q15, radix_words, scan_ramp, to_codes, to_q15
+from kowhai import convert, correct, exact_words, from_word, n0, reconstruct, requantize, scan_ramp, to_word
 
 CASES = Path(__file__).parent / "cases" / "monotonic_scan.csv"
 RAMP = np.linspace(-0.8, 0.8, 320_001)
@@ -12,7 +12,11 @@ THREE_SIGMA = [1.948, 1.949, 1.950, 1.951, 1.952]
 
 
 def ramp_scan(ga, gb, pins, corrected=True):
-    return scan_ramp(to_codes(convert(RAMP, ga, gb), *pins, corrected=corrected))
+    """Codes of an ideal ramp reconstructed with the given radix words, corrected with n0 of the bank gains."""
+    words = convert(RAMP, ga, gb)
+    if corrected:
+        words = correct(words, n0(0.5 * (ga + gb)))
+    return scan_ramp(requantize(reconstruct(words, *pins), *pins))
 
 
 def listed_cases():
@@ -27,19 +31,19 @@ def listed_cases():
 
 @pytest.mark.parametrize("ga, gb, words", listed_cases())
 def test_no_code_falls(ga, gb, words):
-    pins = (ga, gb) if words == "plain" else radix_words(ga, gb)
+    pins = (ga, gb) if words == "plain" else exact_words(ga, gb)
     scan = ramp_scan(ga, gb, pins)
     assert scan.nonmonotonic == 0, f"{scan.nonmonotonic} codes fall"
 
 
 @pytest.mark.parametrize("ga", THREE_SIGMA)
 @pytest.mark.parametrize("gb", THREE_SIGMA)
-def test_radix_words_hold_across_bank_mismatch(ga, gb):
-    assert ramp_scan(ga, gb, radix_words(ga, gb)).nonmonotonic == 0
+def test_exact_words_hold_across_bank_mismatch(ga, gb):
+    assert ramp_scan(ga, gb, exact_words(ga, gb)).nonmonotonic == 0
 
 
-def test_q15_radix_words_hold():
-    pins = [from_q15(to_q15(word)) for word in radix_words(1.9495, 1.9465)]
+def test_exact_words_hold_as_pins():
+    pins = [from_word(to_word(word)) for word in exact_words(1.9495, 1.9465)]
     assert ramp_scan(1.9495, 1.9465, pins).nonmonotonic == 0
 
 
@@ -53,7 +57,7 @@ def test_dnl_at_195():
 
 
 @pytest.mark.parametrize("ga, gb", [(1.952, 1.948), (1.948, 1.952), (1.954, 1.942)])
-def test_radix_words_follow_the_bank_that_applies_the_decision(ga, gb):
-    words = radix_words(ga, gb)
+def test_exact_words_follow_the_bank_that_applies_the_decision(ga, gb):
+    words = exact_words(ga, gb)
     assert ramp_scan(ga, gb, words).nonmonotonic == 0
     assert ramp_scan(ga, gb, words[::-1]).nonmonotonic > 0

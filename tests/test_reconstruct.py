@@ -4,13 +4,13 @@ import pytest
 from kowhai import (
     convert,
     exact_weights,
-    from_q15,
+    exact_words,
+    from_word,
     full_scale_sum,
     product_weights,
-    radix_words,
     reconstruct,
     to_codes,
-    to_q15,
+    to_word,
 )
 
 CENTRES = np.arange(1024)
@@ -35,20 +35,22 @@ def test_full_scale_sum():
 
 
 @pytest.mark.parametrize("ga, gb", [(1.9495, 1.9465), (1.9465, 1.9495), (1.952, 1.952)])
-def test_radix_words_give_the_flip_around_weights(ga, gb):
+def test_exact_words_give_the_flip_around_weights(ga, gb):
     exact = exact_weights(ga, gb)
     assert exact[-2:] == pytest.approx([(ga - 1) * gb, gb - 1])
-    assert product_weights(*radix_words(ga, gb)) * (gb - 1) == pytest.approx(exact, rel=1e-12)
+    assert product_weights(*exact_words(ga, gb)) * (gb - 1) == pytest.approx(exact, rel=1e-12)
 
 
-def test_radix_words_refuse_pins_beyond_two():
-    with pytest.raises(ValueError):
-        radix_words(1.90, 1.96)
+@pytest.mark.parametrize("ga, gb", [(1.90, 1.96), (1.96, 1.90)])
+def test_exact_words_of_every_legal_pair_fit_the_pins(ga, gb):
+    words = exact_words(ga, gb)
+    assert max(words) == pytest.approx(1.90 * 0.96 / 0.90)
+    assert [from_word(to_word(word)) for word in words] == pytest.approx(words, abs=2**-14)
 
 
 @pytest.mark.parametrize("ga, gb, threshold", [(1.95, 1.95, 0.0), (1.952, 1.947, 0.0), (1.947, 1.952, 0.0), (1.95, 1.95, 0.015)])
 def test_code_centres_give_their_codes(ga, gb, threshold):
-    codes = to_codes(convert(CENTRE_LEVELS, ga, gb, threshold), *radix_words(ga, gb))
+    codes = to_codes(convert(CENTRE_LEVELS, ga, gb, threshold), ga, gb, mode="exact")
     assert np.abs(codes - CENTRES).max() <= 1
     assert np.mean(codes != CENTRES) < 0.06
 
@@ -63,25 +65,27 @@ def test_plain_words_miss_the_codes_at_large_bank_mismatch():
     assert np.abs(codes - CENTRES).max() > 1
 
 
-def test_q15():
-    assert to_q15(1.95) == 63898
-    assert from_q15(63898) == pytest.approx(1.95, abs=2**-16)
-    assert from_q15(to_q15(1.9433404)) == pytest.approx(1.9433404, abs=2**-16)
+def test_word_format():
+    assert to_word(1.95) == 31949
+    assert to_word(2.0266667) == 33205
+    assert from_word(31949) == pytest.approx(1.95, abs=2**-15)
+    assert from_word(to_word(1.9433404)) == pytest.approx(1.9433404, abs=2**-15)
 
 
-@pytest.mark.parametrize("value", [2.0, -0.01, float("nan")])
-def test_q15_refuses_values_that_do_not_fit(value):
+@pytest.mark.parametrize("value", [4.0, -0.01, float("nan")])
+def test_word_refuses_values_that_do_not_fit(value):
     with pytest.raises(ValueError):
-        to_q15(value)
+        to_word(value)
 
 
 @pytest.mark.parametrize("code", [65536, -1, 1.5, True])
-def test_q15_refuses_garbled_words(code):
+def test_word_refuses_garbled_codes(code):
     with pytest.raises(ValueError):
-        from_q15(code)
+        from_word(code)
 
 
-@pytest.mark.parametrize("words, ga, gb", [(4096, 1.95, 1.95), (-3, 1.95, 1.95), (5, 2.0, 1.95), (5, 1.95, float("nan"))])
+@pytest.mark.parametrize("words, ga, gb", [(4096, 1.95, 1.95), (-3, 1.95, 1.95), (5, 0.975, 1.95), (5, 4.0, 1.95),
+                                          (5, 1.95, float("nan"))])
 def test_reconstruct_refuses_garbled_input(words, ga, gb):
     with pytest.raises(ValueError):
         reconstruct(words, ga, gb)
@@ -91,3 +95,9 @@ def test_correction_takes_n0_of_the_mean_gain():
     word = 0b1010_0001_0101
     assert to_codes(word, 1.90, 1.96) == to_codes(word, 1.90, 1.96, corrected=False)
     assert to_codes(word, 1.90, 1.90) == to_codes(word + 1, 1.90, 1.90, corrected=False)
+
+
+@pytest.mark.parametrize("ga, gb", [(2.0, 1.95), (1.95, 0.975)])
+def test_codes_refuse_gains_outside_the_radix_range(ga, gb):
+    with pytest.raises(ValueError):
+        to_codes(5, ga, gb)
