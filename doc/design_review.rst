@@ -101,8 +101,8 @@ First review
      - ``convert`` levels.
      - Exists.
 
-Second review
--------------
+Review of the logic rail
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -114,14 +114,14 @@ Second review
      - Fix
      - Test or run
      - Status
-   * - R1
+   * - L1
      - Nothing resets the power-gated logic on wake, and the co-simulated registers survive the rail.
      - major
      - clkgen holds the logic in reset (``lrst_n``) from always-on flip-flops while the rail is off, and
        releases it on the second rising clock edge after wake. The clkgen mode registers take the same reset.
      - ``wake`` bench; a logic bench case that starts from unknown registers.
      - Reset exists in clkgen. The wake bench shows it; the logic case is not built.
-   * - R2
+   * - L2
      - The logic cannot hold its rail on, so the last result of a frame is lost.
      - major
      - The sequencer has a ``busy`` output, high through a conversion and the 12 reconstruction cycles after
@@ -129,7 +129,7 @@ Second review
        must run until then.
      - ``supply`` bench (rail off only after busy falls); logic bench.
      - Built; the logic bench is not.
-   * - R3
+   * - L3
      - With ga = 1.9495 and gb = 1.9465, code 512 falls to 511, while both gain rows pass and the monotonic
        row uses nominal gains.
      - major
@@ -215,3 +215,91 @@ reading against the specification and the plan alone.
      - The clock must run until busy falls, which the datasheet states.
      - ``supply`` bench.
      - Documented.
+
+Review of the landed netlists and benches
+-----------------------------------------
+
+The first landed netlists and benches were read by two reviewers, one on the circuits and one on the benches
+and the measurement code, each with a few short single-thread runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 22 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The gain bench fitted each bank through two points of opposite decision, so it read G + c(K + 1 - G)
+       (an OTA gain of 60, G = 1.887, read 1.926), and at ss its sampled points sat where the gates conduct.
+     - major
+     - ``gain`` is a block bench that drives mdac's switch controls in clkgen's edge order. G comes from two or
+       three steps of the same decision, K and the offset from a step of the other decision, and every sampled
+       plate lies within 0.15 V of 0.8 V a side (``plate_a_v``, ``plate_b_v`` print the largest).
+     - ``gain`` at every corner and mismatch sample.
+     - STATUS_R1
+   * - R2
+     - ``settle`` read the OTA output after a 0.78 V step, not the charge that the sampling bank holds through
+       mid-rail gates.
+     - major
+     - ``settle`` reads the differential charge of the sampling bank (Cs and Cf weighted, less the top plate)
+       at its normal top-plate opening against the end of a window one period longer, for residues of 0.05 to
+       0.78 V, and prints the worst.
+     - ``settle`` at every corner.
+     - STATUS_R2
+   * - R3
+     - ``startup`` timed entry into a band around its own final value, so a bias that never starts passed.
+     - major
+     - The figure fails unless ibias ends within 8 to 12 uA after each event.
+     - ``startup``; a copy with the start-up device disabled, run by hand.
+     - STATUS_R3
+   * - R4
+     - ``wake`` compared the first word with the next one of the same run, and cycle 0 began 5.43 us after
+       release.
+     - major
+     - Cycle 0 begins 4.99 us after release. The second conversion is the reference and must lie within 3 LSB
+       of the ideal code, and both are reconstructed with the gains that the bench measures at its corner.
+     - ``wake`` at every corner.
+     - STATUS_R4
+   * - R5
+     - ``offset`` limited only the residue pair, while d1 comes from the vin pair.
+     - major
+     - ``offset_mv`` is the worse of the two paths in every sample. The decision time at 1 mV is printed.
+     - ``offset``, 30 samples at every corner; a copy with one vin device narrowed, run by hand.
+     - STATUS_R5
+   * - R6
+     - ``convert`` loaded the exact flip-around words, refused the legal pair 1.96 and 1.90, and no test caught
+       swapped banks.
+     - medium
+     - ``convert`` reconstructs in the product form with the measured gains. The exact words stay as a second
+       mode in unsigned 2.14, which holds every legal pair.
+     - ``tests/test_bench.py`` (exact codes, both bank orders, both modes); ``tests/test_reconstruct.py``.
+     - Fixed.
+   * - R7
+     - ``ota.spice`` named ``xbn1`` and ``xbn2`` twice.
+     - medium
+     - The tail-bias pfets are ``xtb1`` and ``xtb2``.
+     - mdac LVS, once drawn.
+     - Renamed. LVS is not built.
+   * - R8
+     - ``ota_rst`` opened 11 ps (ss) before ``a_amp`` closed, both from e3.
+     - medium
+     - STATUS_R8_FIX
+     - STATUS_R8_TEST
+     - STATUS_R8
+   * - R9
+     - The amplifying bank's DAC followed ``dec`` from edac until e2, so a bank still in feedback swapped
+       references.
+     - minor
+     - STATUS_R9_FIX
+     - ``gain`` (block schedule); ``convert``.
+     - STATUS_R9
+   * - R10
+     - ``loop`` measured phase margin only at the common-mode operating point.
+     - minor
+     - ``loop`` also holds the outputs at +0.8 and -0.8 V differential and prints the worst of six points.
+     - ``loop`` at every corner.
+     - STATUS_R10

@@ -36,7 +36,7 @@ xcldvn dvn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * strongarm, one input pair for each source
 * the tail gives a 2 ns decision at 1 mV and ss, and a wider one only adds kickback
 xtail tail en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-* 8 um2 a device keeps the pair near 1.9 mV sigma
+* 8 um2 a device; the offset bench reads 1.95 mV sigma on the vin path and 2.5 mV on the residue path at tt
 xinrp drp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 xinrn drn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 xinvp dvp vinp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
