@@ -40,3 +40,22 @@ internal nodes of a kit flip-flop hold about 2 fC, below ngspice's default charg
 truncation-error check never held the step back for them. A 1 ns step ceiling removed the first case but not
 others (16 tt mismatch samples of the gain bench gave six wrong gains). A charge tolerance of 1e-15 C
 (``chgtol`` in ``[spice]``) gave 17 clean runs out of 17 at tt and costs about 1.8 times the run time.
+
+Bias current outside its band at the corners
+--------------------------------------------
+
+The first bias was a strong-inversion beta multiplier on ``res_high_po``. Its current goes as 1/(µCox R²),
+so the resistor's corner spread of about ±14 % alone moved it by −24 % and +34 %, and the rise of the current
+with temperature added to it at the cold, high-resistance corner and at the hot, low-resistance corner. The
+startup bench read 6.79 µA at ss and 14.19 µA at ff against the 8 to 12 µA band. A weak-inversion core does
+not cure it by itself, because UT ln K over a kit resistor rises by 25 % or more from −40 to 85 °C, and the
+only kit resistor of useful sheet resistance with a matching temperature coefficient (the isolated p-well)
+spreads by ±27 % over its corners.
+
+The core now pairs a standard-Vt diode with a low-Vt degenerated device, so that the threshold difference,
+which falls with temperature, offsets the PTAT term. The resistor is n diffusion (``res_generic_nd``),
+which has the smallest corner spread in the kit (±10 %). That left a supply sensitivity of about 10 % over
+1.62 to 1.98 V, from the output mirror following the OTA master diode and from the pmos mirror. A low-Vt
+cascode on the output mirror and a long low-Vt pmos mirror brought it to about 3 %. Note that ngspice
+ignores the ``tref`` of the kit's diffusion resistor model, so its temperature coefficients act about
+27 °C instead of 30 °C, which shifts the current by less than 0.5 %.
