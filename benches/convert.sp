@@ -36,5 +36,6 @@ xadc vinp vinn vrefp vrefn vcm clk pd start rst_n vdd 0 adc
 .control
 save xadc.resp xadc.resn
 tran 1n 21.2u 0 5n
+rusage time
 .endc
 .end

@@ -196,6 +196,8 @@ foreach bank a b
   end
 end
 
+rusage time
+
 * figures, the worst of both banks and the three points
 let pm_deg = $pm_worst
 let pm_cm_deg = $pm_cm_worst

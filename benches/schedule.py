@@ -163,6 +163,7 @@ def stage_deck(title, cycles, saves, control, comments):
               ".control",
               f"save {' '.join(saves)}",
               f"tran 1n {stop * 1e9:.2f}n 0 5n",
+              "rusage time",
               *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

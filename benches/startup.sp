@@ -20,6 +20,7 @@ xota top top outp outn cmref cmref ib pd vdd 0 ota
 .control
 save i(vsense) v(pd)
 tran 5n 38u
+rusage time
 linearize i(vsense)
 meas tran ib_supply find i(vsense) at=21.5u
 meas tran ib_pd find i(vsense) at=37.5u

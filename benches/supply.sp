@@ -38,6 +38,7 @@ xadc vinp vinn vrefp vrefn vcm clk pd start rst_n vdd 0 adc
 .control
 save i(vdd) xadc.sleep
 tran 1n 25u 0 5n
+rusage time
 meas tran idd_active avg i(vdd) from=2.1428u to=12.1428u
 meas tran t_sleep when v(xadc.sleep)=0.8 rise=1
 meas tran idd_pd avg i(vdd) from=24u to=25u

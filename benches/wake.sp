@@ -37,5 +37,6 @@ xadc vinp vinn vrefp vrefn vcm clk pd start rst_n vdd 0 adc
 .control
 save xadc.resp xadc.resn
 tran 1n 24.75u 0 5n uic
+rusage time
 .endc
 .end
