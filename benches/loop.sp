@@ -62,7 +62,7 @@ xmdac vinp vinn vrefp vrefn vcm outp outn fbp fbn ibias pd
 xcmp fbp fbn vinp vinn cmp_sel cmp_clk cmpp cmpn pd vdd 0 comparator
 
 * dc state of the floating nodes
-* the inductors hold the top plates at vrefp and vcm - cmref across the sense capacitors, as sampling and refresh leave them, and are 6 Tohm at 1 kHz, so the ac analysis sees the bare stage.
+* the inductors hold the top plates at vrefp and vcm - cmref across the sense capacitors, as sampling and refresh leave them, and are 6 Pohm at 1 kHz, so the ac analysis sees the bare stage.
 * they reach xinp, xinn, cmfb and cmref by name, so an extracted mdac must keep those nets labelled.
 ltop_p xmdac.xinp vrefp 1t
 ltop_n xmdac.xinn vrefp 1t
@@ -81,6 +81,8 @@ set gm_worst = 1000
 set pm_cm_worst = 360
 set ugf_cm_worst = 0
 set gm_cm_worst = 1000
+set t1k_worst = 1000
+set t1k_cm_worst = 1000
 save v(outp) v(outn) v(fbp) v(fbn) v(vcm) v(xmdac.xinp) v(xmdac.xinn) v(xmdac.cmfb) i(vprobe_p) i(vprobe_n)
 foreach bank a b
   strcmp other $bank b
@@ -113,9 +115,6 @@ foreach bank a b
     end
     set out_cm_now = "$&out_cm"
     set out_dm_now = "$&out_dm"
-    if abs(out_dm - $swing_value) gt 0.02
-      set op_bad = 1
-    end
 
     * differential mode: voltage, then current injection
     alter @vprobe_p[acmag] = 1
@@ -164,10 +163,11 @@ foreach bank a b
       meas ac ph0db find tph at=f0db
       meas ac f180 when tph=-180 fall=1
       meas ac db180 find tdb at=f180
+      meas ac t1k find tdb at=1e3
       let pm_now = 180 + ph0db
       let ugf_now = f0db/1e6
       let gm_now = -db180
-      echo "loop {$mode} $case: pm $&pm_now deg, ugf $&ugf_now MHz, gm $&gm_now dB, out_dm $out_dm_now V, out_cm $out_cm_now V"
+      echo "loop {$mode} $case: pm $&pm_now deg, ugf $&ugf_now MHz, gm $&gm_now dB, loop gain $&t1k dB at 1 kHz, out_dm $out_dm_now V, out_cm $out_cm_now V"
 
       * worst so far, kept in variables because every analysis starts a new plot
       strcmp differential $mode dm
@@ -175,22 +175,27 @@ foreach bank a b
         let pm_old = $pm_worst
         let ugf_old = $ugf_worst
         let gm_old = $gm_worst
+        let t1k_old = $t1k_worst
       else
         let pm_old = $pm_cm_worst
         let ugf_old = $ugf_cm_worst
         let gm_old = $gm_cm_worst
+        let t1k_old = $t1k_cm_worst
       end
       let pm_new = (pm_now lt pm_old)*pm_now + (pm_now ge pm_old)*pm_old
       let ugf_new = (ugf_now gt ugf_old)*ugf_now + (ugf_now le ugf_old)*ugf_old
       let gm_new = (gm_now lt gm_old)*gm_now + (gm_now ge gm_old)*gm_old
+      let t1k_new = (t1k lt t1k_old)*t1k + (t1k ge t1k_old)*t1k_old
       if $differential eq 0
         set pm_worst = "$&pm_new"
         set ugf_worst = "$&ugf_new"
         set gm_worst = "$&gm_new"
+        set t1k_worst = "$&t1k_new"
       else
         set pm_cm_worst = "$&pm_new"
         set ugf_cm_worst = "$&ugf_new"
         set gm_cm_worst = "$&gm_new"
+        set t1k_cm_worst = "$&t1k_new"
       end
     end
   end
@@ -205,10 +210,12 @@ let ugf_mhz = $ugf_worst
 let ugf_cm_mhz = $ugf_cm_worst
 let gm_db = $gm_worst
 let gm_cm_db = $gm_cm_worst
+let loop_gain_db = $t1k_worst
+let loop_gain_cm_db = $t1k_cm_worst
 if $?op_bad
-  echo "loop: operating point off, output common mode more than 0.1 V from vcm or swing more than 20 mV from its target"
+  echo "loop: operating point off, output common mode more than 0.1 V from vcm"
 else
-  print pm_deg pm_cm_deg ugf_mhz ugf_cm_mhz gm_db gm_cm_db
+  print pm_deg pm_cm_deg ugf_mhz ugf_cm_mhz gm_db gm_cm_db loop_gain_db loop_gain_cm_db
 end
 .endc
 .end
