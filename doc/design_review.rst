@@ -303,3 +303,76 @@ and the measurement code, each with a few short single-thread runs.
      - ``loop`` also holds the outputs at +0.8 and -0.8 V differential and prints the worst of six points.
      - ``loop`` at every corner.
      - STATUS_R10
+
+Review of the changed plan, second round
+----------------------------------------
+
+The changes made while the corners were closed (radix pin format and reconstruction mode, block benches, wake
+reference, the bias, the switches, clkgen's latches and edge chain, the offset and startup benches) were reviewed
+by reading against the specification and the plan alone, with short single-thread runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 22 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - The first block gain bench fitted bank A through steps of two sampling paths and bank B through two
+       points 0.117 V apart, so a 0.2 mV error moved a gain by 0.002. Two identical banks read a gain
+       difference of -0.0014 at ss, and bank B read a gain above one plus its DAC step.
+     - major
+     - Each bank is fitted through three steps of one decision on one sampling path, spread over 0.28 V (A,
+       from vin) and 0.23 V (B, from bank A's residues). The bench prints the largest fit residual and the DAC
+       margin k - (g - 1).
+     - ``gain`` at ss: residuals of 1.2 to 3.3 uV, gain difference -2.2e-4, and the gains agree within 1.5e-4
+       with a run at reltol 1e-4.
+     - Fixed.
+   * - V2
+     - The product form, the specification's weights, leaves a non-monotonic code at ga = 1.951, gb = 1.948, a
+       difference inside the 3-sigma mismatch of the two banks. The exact words give none there.
+     - major
+     - Both modes are kept. The convert bench uses the product form as the specification defines the weights.
+       Which mode the logic and the model ship is chosen with them.
+     - ``tests/cases/monotonic_scan.csv``: the product form at (1.951, 1.948) is a listed miss, the exact words
+       pass.
+     - Open, listed in signoff/pending.
+   * - V3
+     - n0 from the mean gain leaves one or two non-monotonic codes at the n0 boundary (1.929 and 1.927, exact
+       words), where n0 from the smaller gain leaves none.
+     - minor
+     - The rule for n0 is fixed with ``correct.sv``.
+     - ``tests/cases/monotonic_scan.csv``: two listed misses at the boundary.
+     - Open, listed in signoff/pending.
+   * - V4
+     - The block decks used edge times that clkgen does not make, so their amplify window was 4.5 ns (tt) to
+       17.5 ns (ss) longer than the converter's, and the settling error read low by up to 1.4 times.
+     - medium
+     - STATUS_V4_FIX
+     - STATUS_V4_TEST
+     - STATUS_V4
+   * - V5
+     - The logic clock kept running in power-down, and every 200 fF of clock pins drew 0.6 uA at ff, 1.98 V,
+       85 C, against the 0.4 uA share of the header and the gated logic.
+     - medium
+     - STATUS_V5_FIX
+     - ``supply`` at ff_1v98_85C with the clock running in power-down.
+     - STATUS_V5
+   * - V6
+     - No bench saw the OTA lose gain at large residues, and the loop bench's swing check could never trip
+       because the inductors force the swing.
+     - medium
+     - ``loop`` prints the loop gain at 1 kHz at each of its six points (``loop_gain_db``); the swing check is
+       removed.
+     - ``loop`` at ss: 66.0 dB at +-0.8 V, 68.9 dB at mid-scale.
+     - Printed. No gate holds it, listed in signoff/pending.
+   * - V7
+     - A comment in ``loop.sp`` gave the inductors' impedance at 1 kHz as 6 Tohm.
+     - minor
+     - 6 Pohm.
+     - none
+     - Fixed.
