@@ -1,11 +1,11 @@
 comparator offset and decision time, servo search on the residue and input paths
 
 * a servo steps the differential input toward the threshold after every decision,
-* each step 0.9 of the last, so 60 decisions reach 30 mV and end on steps of 5 uV
+* each step 0.85 of the last, so 40 decisions reach 20 mV and end on steps of 5.5 uV
 .param period=50n
-.param decisions=60
+.param decisions=40
 .param firststep=3m
-.param ratio=0.9
+.param ratio=0.85
 .param tau={-period/ln(ratio)}
 .param tresidue={period}
 .param tcheckresidue={tresidue+decisions*period}
