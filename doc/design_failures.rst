@@ -40,3 +40,21 @@ internal nodes of a kit flip-flop hold about 2 fC, below ngspice's default charg
 truncation-error check never held the step back for them. A 1 ns step ceiling removed the first case but not
 others (16 tt mismatch samples of the gain bench gave six wrong gains). A charge tolerance of 1e-15 C
 (``chgtol`` in ``[spice]``) gave 17 clean runs out of 17 at tt and costs about 1.8 times the run time.
+
+Charge tolerance workaround removed
+-----------------------------------
+
+clkgen no longer contains kit flip-flops. Its mode and decision registers are static latches of kit devices,
+and the storage node of each latch and of each always-on flip-flop carries one 2 µm × 2 µm MIM unit, about
+14 fC at 1.62 V. That is above the default charge tolerance, so the truncation-error check limits the time
+step through every storage transition, and the large node keeps Newton's method on the held state when a
+step does cross a clock edge. ``chgtol`` is back at its default. The convert deck then gave correct words at
+tt, ss and ff, and its first 6 µs at tt took 6,857 time points instead of 16,835.
+
+Decision hold counted from the operating point
+----------------------------------------------
+
+The first version of the edges bench counted the crossings of ``dec`` from the start of the run. At ss and
+ff the operating point left the applied-decision latch high, so its first fall came at the first clock edge,
+every later crossing was taken for the one before it, and the hold margin read −3.6 µs. The bench now
+counts those crossings from cycle 1 of the conversion.
