@@ -1,6 +1,5 @@
 switch edges of clkgen through one short conversion
-* cycle 0 at the third rising edge after reset, then bank a, bank b, bank a, and cycle 12; the mode inputs change
-* at falling edges as the sequencer's do, and each load is the tgate that the port drives in mdac
+* cycle 0 at the third rising edge after reset, then banks a, b, a and cycle 12
 .include ../spice/tgate.spice
 
 * supply, and the logic rail through its header
@@ -20,7 +19,7 @@ vpd pd 0 0
 vstart start_src 0 0
 rstart start_src start 100
 
-* mode inputs through kit buffers on the logic rail, changed 1 ns after falling edges 2 to 6
+* mode inputs through kit buffers on the logic rail, 1 ns after falling edges 2 to 6 as the sequencer's
 vsamp samp_src 0 pwl(0 0 1786n 0 1787n {vdd} 2500n {vdd} 2501n 0)
 vampa ampa_src 0 pwl(0 0 2500n 0 2501n {vdd} 3214n {vdd} 3215n 0 3929n 0 3930n {vdd} 4643n {vdd} 4644n 0)
 vampb ampb_src 0 pwl(0 0 3214n 0 3215n {vdd} 3929n {vdd} 3930n 0)
@@ -42,7 +41,7 @@ xclkgen clk pd rst_n start cmpp cmpn samp_in amp_a amp_b sel busy
 + b_top b_amp b_sout b_fout b_dacp b_dacn b_clr
 + ota_rst phi1 phi2 cmp_clk cmp_sel lclk lrst_n lstart lhalt dec sleep vdd vddl 0 clkgen
 
-* switch loads as in mdac and cmfb, the switches on vcm
+* switch loads: the tgates that each port drives in mdac and cmfb, held on vcm
 xl_a_top1 vcm vcm a_top vdd 0 tgate
 xl_a_top2 vcm vcm a_top vdd 0 tgate
 xl_b_top1 vcm vcm b_top vdd 0 tgate

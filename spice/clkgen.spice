@@ -1,6 +1,6 @@
 * switch timing, decision latches and power-down isolation
 
-* one step of the edge chain: the rising edge is delayed by a long nfet into a mim unit, the falling edge is fast
+* one step of the edge chain: a long nfet into a mim capacitor delays the rising edge, the falling edge is fast
 .subckt clkgen_delay a y vdd vss lch=2 cw=4
 xp n a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xn n a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lch} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -83,12 +83,12 @@ xisob iso vss vss vdd vdd isob sky130_fd_sc_hd__inv_1
 
 * switched rail: edges of the cycle
 xckb clk vss vss vddl vddl ckb sky130_fd_sc_hd__inv_1
-xe1 clk e1 vddl vss clkgen_delay lch=2 cw=3
+xe1 clk e1 vddl vss clkgen_delay lch=1 cw=2.5
 xe1d e1 e1d vddl vss clkgen_delay lch=2 cw=4
 * the comparator decides between e1d and e2
-xe2 e1d e2 vddl vss clkgen_delay lch=10 cw=5
+xe2 e1d e2 vddl vss clkgen_delay lch=8 cw=5
 * the ota inputs are reset from e2 to e3, so the next bank never meets charge left by the last one
-xe3 e2 e3 vddl vss clkgen_delay lch=8 cw=4
+xe3 e2 e3 vddl vss clkgen_delay lch=6 cw=4
 * the amplify switches close at e4, a few ns after the ota reset has opened at e3
 xe4 e3 e4 vddl vss clkgen_delay lch=4 cw=4
 xe1b e1 vss vss vddl vddl e1b sky130_fd_sc_hd__inv_1
