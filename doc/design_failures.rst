@@ -49,7 +49,7 @@ and the storage node of each latch and of each always-on flip-flop carries one 2
 14 fC at 1.62 V. That is above the default charge tolerance, so the truncation-error check limits the time
 step through every storage transition, and the large node keeps Newton's method on the held state when a
 step does cross a clock edge. ``chgtol`` is back at its default. The convert deck then gave correct words at
-tt, ss and ff, and its first 6 µs at tt took 6,857 time points instead of 16,835.
+tt, ss and ff, and its first 6 µs at tt took 6,614 time points instead of 16,835.
 
 Decision hold counted from the operating point
 ----------------------------------------------
@@ -58,3 +58,13 @@ The first version of the edges bench counted the crossings of ``dec`` from the s
 ff the operating point left the applied-decision latch high, so its first fall came at the first clock edge,
 every later crossing was taken for the one before it, and the hold margin read −3.6 µs. The bench now
 counts those crossings from cycle 1 of the conversion.
+
+Make edge late in the first edge chain
+--------------------------------------
+
+The first edge chain was sized from the delay of a lone stage, but the loads slow every stage and the mode
+latches, window gates and output drivers add about 1 ns to every switch edge. The amplify switches therefore
+closed 31.7 ns after the clock at tt, where about 25 ns was planned, and the settling time at ss lost about
+10 ns. The stages e1, e2 and e3 were shortened (nfet lengths 1, 8 and 6 µm), which puts the top-plate opening
+at 2.2 ns, the break at 15.0 ns, the end of the ota reset at 21.4 ns and the make at 25.8 ns at tt, and the
+make at 39.8 ns at ss and 19.6 ns at ff.
