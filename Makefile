@@ -1,11 +1,12 @@
 SIGNOFF_CONFIG := signoff/kowhai_radix.toml
 CROSSINGS := benches/crossings.toml
 CORNER ?= tt_1v80_27C
+EDGE_CORNERS := tt_1v80_27C ss_1v62_m40C ff_1v98_85C
 PYTHON ?= python3
 CROSSING_CORNERS := ss_1v62_85C ff_1v62_85C ff_1v98_m40C ss_1v62_m40C_rclow ff_1v98_85C_rchigh
-CROSSING_BENCHES := offset startup loop
+CROSSING_BENCHES := offset startup loop edges
 
-.PHONY: all rtl netlists decks test convert signoff sim crossings clean
+.PHONY: all rtl netlists decks test convert signoff sim crossings edges clean
 
 all: rtl netlists decks
 
@@ -46,6 +47,12 @@ crossings: rtl
 	        > build/crossings/$$bench.$$corner.log 2>&1; \
 	    echo "$$bench $$corner exit $$?"; grep -h "^row\|^$$bench " build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# break-before-make margins of clkgen's switch edges, which no row of the specification holds
+edges:
+	for corner in $(EDGE_CORNERS); do \
+	    signoff sim benches/edges.toml edges --corner $$corner --schematic --samples 0 || exit 1; \
+	done
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
