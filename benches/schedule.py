@@ -11,12 +11,13 @@ from pathlib import Path
 PERIOD = 714.28e-9
 EDGE = 1e-9
 
-# edges after each rising clock edge, as clkgen spaces them at tt
-OPEN_TOP = 1.5e-9
-STROBE = 3e-9
-BREAK = 15e-9
-RESET_END = 22e-9
-MAKE = 24e-9
+# edges after each rising clock edge, as clkgen spaces them at ss_1v62_m40C (edges bench), its slowest corner,
+# so that no corner gets a longer amplify window here than in the converter
+OPEN_TOP = 3.3e-9
+STROBE = 6.5e-9
+BREAK = 23.4e-9
+RESET_END = 32.6e-9
+MAKE = 39.8e-9
 
 CONTROLS = ["a_top", "a_amp", "a_in", "a_sout", "a_fout", "a_dacp", "a_dacn", "a_clr",
             "b_top", "b_amp", "b_sout", "b_fout", "b_dacp", "b_dacn", "b_clr", "ota_rst"]
@@ -173,9 +174,10 @@ def measure_at(name, expression, time):
 
 
 def residue_times(cycles):
-    """End of each amplify window, just before the edge at which the next bank opens its top plate."""
+    """End of each amplify window, just before the next bank opens its top plate."""
     starts, stop = edges(cycles)
-    return [(starts[index + 1] if index + 1 < len(cycles) else stop) - 0.5e-9 for index in range(len(cycles))]
+    ends = [starts[index + 1] + OPEN_TOP - 0.3e-9 for index in range(len(cycles) - 1)]
+    return ends + [stop - 0.3e-9]
 
 
 # gain: each bank's residue gain from three steps of one decision and one sampling path, its dac step and offset
@@ -246,7 +248,7 @@ def gain_deck():
     control, names = [], []
     for index, cycle in enumerate(cycles):
         if cycle.mode == "sample":
-            sampled = starts[index + 1] + OPEN_TOP - 0.5e-9
+            sampled = starts[index + 1] + OPEN_TOP - 0.3e-9
             control += [measure_at(f"x{index}p", "v(vinp)", sampled), measure_at(f"x{index}n", "v(vinn)", sampled)]
         else:
             control += [measure_at(f"r{index}p", "v(resp)", ends[index]), measure_at(f"r{index}n", "v(resn)", ends[index])]
@@ -302,7 +304,7 @@ def settle_deck():
         for side in "pn":
             for node in "stf":
                 saves.add(f"v(xmdac.{sampling}{node}{side})")
-        normal, settled = starts[index] + PERIOD - 0.5e-9, ends[index]
+        normal, settled = starts[index] + PERIOD + OPEN_TOP - 0.3e-9, ends[index]
         expression = f"({plate(sampling, 'p')}) - ({plate(sampling, 'n')})"
         control += [f"let held{index} = {expression}",
                     f"meas tran window{index} find held{index} at={normal * 1e9:.3f}n",

@@ -55,3 +55,9 @@ def test_gain_fit_needs_both_decisions():
     points = [("a", 1, "x0", "r1"), ("a", 1, "r2", "r3")]
     with pytest.raises(ValueError):
         schedule.fit_lines("a", points)
+
+
+def test_amplify_window_is_no_longer_than_the_converters():
+    # clkgen's shortest window, make to the next top-plate opening, is 678 ns at ss_1v62_m40C (edges bench)
+    assert schedule.PERIOD - schedule.MAKE + schedule.OPEN_TOP <= 678.5e-9
+    assert schedule.OPEN_TOP < schedule.STROBE < schedule.BREAK < schedule.RESET_END < schedule.MAKE
