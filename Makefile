@@ -33,7 +33,7 @@ test:
 # signoff sim exits non-zero while a row of the bench has no figure (model_diff_lsb until the model exists)
 convert: rtl
 	signoff sim $(SIGNOFF_CONFIG) convert --corner $(CORNER) --schematic --samples 0; status=$$?; \
-	sed -n '/^level (V)/,/^code_error_lsb/p' build/signoff/kowhai_radix.sim.convert/spec/convert/$(CORNER)/run.log; \
+	sed -n '/^level (V)/,/^code_error_lsb/p' build/signoff/kowhai_radix.sim.convert/spec/convert/$(CORNER)/command.log; \
 	exit $$status
 
 sim: rtl

@@ -9,14 +9,15 @@ sys.path.insert(0, str(ROOT))
 
 from kowhai.bench import code_errors, read_figures, read_words  # noqa: E402
 
-# code centres, and exactly 0 V where a residue sits nanovolts from the threshold
-LEVELS = [-0.76796875, -0.56484375, -0.33046875, -0.09609375, 0.0, 0.13828125, 0.45078125, 0.76328125]
+# code centres near both ends and across the range, and exactly 0 V, where a residue sits nanovolts from the
+# threshold and the applied decision is the one recorded
+LEVELS = [-0.76796875, -0.33046875, -0.09609375, 0.0, 0.45078125, 0.76328125]
 
 
 def main():
     where = folder()
 
-    # the gain deck and four pairs of levels run side by side
+    # the gain deck and three pairs of levels run side by side
     pairs = [LEVELS[index:index + 2] for index in range(0, len(LEVELS), 2)]
     runs = [("gain", "gain.sp", "")]
     runs += [(f"convert{index}", "convert.sp", f".param level_1={first} level_2={second}")

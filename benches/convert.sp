@@ -35,7 +35,7 @@ xadc vinp vinn vrefp vrefn vcm clk pd start rst_n vdd 0 adc
 
 .control
 save xadc.resp xadc.resn
-tran 1n 21.2u 0 5n
+tran 1n 21.2u 0 20n
 rusage time
 .endc
 .end

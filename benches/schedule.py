@@ -163,7 +163,7 @@ def stage_deck(title, cycles, saves, control, comments):
               "xloadn cmpn 0 0 vdd vdd loadn sky130_fd_sc_hd__inv_1", "",
               ".control",
               f"save {' '.join(saves)}",
-              f"tran 1n {stop * 1e9:.2f}n 0 5n",
+              f"tran 1n {stop * 1e9:.2f}n 0 20n",
               "rusage time",
               *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"

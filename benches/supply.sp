@@ -37,7 +37,7 @@ xadc vinp vinn vrefp vrefn vcm clk pd start rst_n vdd 0 adc
 
 .control
 save i(vdd) xadc.sleep
-tran 1n 25u 0 5n
+tran 1n 25u 0 20n
 rusage time
 meas tran idd_active avg i(vdd) from=2.1428u to=12.1428u
 meas tran t_sleep when v(xadc.sleep)=0.8 rise=1

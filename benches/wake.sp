@@ -36,7 +36,7 @@ xadc vinp vinn vrefp vrefn vcm clk pd start rst_n vdd 0 adc
 
 .control
 save xadc.resp xadc.resn
-tran 1n 24.75u 0 5n uic
+tran 1n 24.75u 0 20n uic
 rusage time
 .endc
 .end

@@ -77,7 +77,7 @@ SKY130 PDK under `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
-| `make convert` | the whole converter on eight DC levels at the typical corner, with its table of level, raw word, code and error |
+| `make convert` | the whole converter on six DC levels at the typical corner, with its table of level, raw word, code and error |
 | `make test` | the Python tests of the measurement package and the bench generator |
 | `make sim BENCH=gain CORNER=ss_1v62_m40C` | one bench at one corner |
 | `make crossings` | the shortest bench of each block at the five crossing corners, outside CI |
