@@ -11,8 +11,8 @@ xm1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=3 ad=5.22 as=5.22 pd=36.5
 xm2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * tail bias
-xbn1 vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xbn2 vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xtb1 vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xtb2 vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xdn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
