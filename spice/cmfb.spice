@@ -17,19 +17,21 @@ xrn1 bn an sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xrn2 bn an sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * phi1 charges the refresh capacitors to vcm - cmref
-xg1 ap vcm phi1 vdd vss tgate
-xg2 an vcm phi1 vdd vss tgate
-xg3 bp cmref phi1 vdd vss tgate
-xg4 bn cmref phi1 vdd vss tgate
+xinv1 phi1 phi1b vdd vss tgate_inv
+xg1 ap vcm phi1 phi1b vdd vss tgate_cmfb
+xg2 an vcm phi1 phi1b vdd vss tgate_cmfb
+xg3 bp cmref phi1 phi1b vdd vss tgate_cmfb
+xg4 bn cmref phi1 phi1b vdd vss tgate_cmfb
 
 * phi2 puts them across the sense capacitors
-xg5 ap outp phi2 vdd vss tgate
-xg6 an outn phi2 vdd vss tgate
-xg7 bp cmfb phi2 vdd vss tgate
-xg8 bn cmfb phi2 vdd vss tgate
+xinv2 phi2 phi2b vdd vss tgate_inv
+xg5 ap outp phi2 phi2b vdd vss tgate_cmfb
+xg6 an outn phi2 phi2b vdd vss tgate_cmfb
+xg7 bp cmfb phi2 phi2b vdd vss tgate_cmfb
+xg8 bn cmfb phi2 phi2b vdd vss tgate_cmfb
 
 * power-down clamps
-* single nmos clamps, because a tgate with en high leaks through its own inverter.
+* single nmos clamps, because a tgate closed in power-down would hold its driver low and leak through the driver's pmos.
 * cmfb and the refresh plates go to vss, where the ota also holds cmref, so phi1 and phi2 may be in either state.
 xc1 outp pd vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc2 outn pd vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
