@@ -9,6 +9,8 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 xinv en enb vdd 0 tgate_inv
 xinv_wide en enb_wide vdd 0 tgate_inv_wide
+xinv_reset en enb_reset vdd 0 tgate_inv_reset
+xinv_amp en enb_amp vdd 0 tgate_inv_amp
 
 * common level
 vlevel level 0 0.8
@@ -20,7 +22,7 @@ xtop a_top b_top en enb vdd 0 tgate_top
 
 vd_amp a_amp level 1m
 vb_amp b_amp level 0
-xamp a_amp b_amp en enb_wide vdd 0 tgate_amp
+xamp a_amp b_amp en enb_amp vdd 0 tgate_amp
 
 vd_sample a_sample level 1m
 vb_sample b_sample level 0
@@ -44,7 +46,7 @@ xshort a_short b_short en enb_wide vdd 0 tgate_short
 
 vd_reset a_reset level 1m
 vb_reset b_reset level 0
-xreset a_reset b_reset en enb vdd 0 tgate_reset
+xreset a_reset b_reset en enb_reset vdd 0 tgate_reset
 
 vd_cmfb a_cmfb level 1m
 vb_cmfb b_cmfb level 0

@@ -40,3 +40,30 @@ internal nodes of a kit flip-flop hold about 2 fC, below ngspice's default charg
 truncation-error check never held the step back for them. A 1 ns step ceiling removed the first case but not
 others (16 tt mismatch samples of the gain bench gave six wrong gains). A charge tolerance of 1e-15 C
 (``chgtol`` in ``[spice]``) gave 17 clean runs out of 17 at tt and costs about 1.8 times the run time.
+
+Mid-rail transmission gates at the slow corner
+----------------------------------------------
+
+The first switches were standard-Vt transmission gates (nfet 2 um, pfet 4 um, both at 0.15 um) with a local
+complement inverter each. At ss, 1.62 V and -40 C both halves sit near threshold at mid-rail, so one gate
+measured 120 kOhm at 0.8 V and 170 kOhm at 1.0 V, and the gates in the converter reached 80 to 450 kOhm. At
+that resistance a sampling bank is still tens of millivolts from the residue at the end of its window, and
+the gain bench read gain_b as 1.973 at ss against at most 1.96. The switches are now low-Vt gates sized by
+role (``doc/switches.rst``). The largest value from 0.4 to 1.2 V at ss is 47 kOhm, on the clear and CMFB
+switches, and gain_b reads 1.950 at ss on the schematic.
+
+OTA input reset too weak for the gap
+------------------------------------
+
+The first low-Vt cut made the OTA input reset as small as the top-plate switch (nfet 0.42 um, pfet 1 um), on
+the view that it only had to remove small errors. The gain bench then read bank A at 1.9537 at tt and 1.9531
+at ff, with a 1.2 mV offset, where the earlier gates gave 1.9504 at tt. A trace at tt showed why. When the
+loop opens at e2 and the output short closes, the OTA inputs are kicked by about 0.25 V in opposite
+directions, and the small reset (about 8 kOhm on some 0.3 pF) left them 6 mV from vrefp at e3. That
+difference joined the next residue. It scales with the residue held before the gap, so only bank A's point
+after the 0.47 V residue of cycle 2 showed it. The reset now has the widths of the amplify switch, and bank A
+reads 1.9502 at tt with a 0.04 mV offset.
+
+Swapping the drivers of the reset and amplify groups, the first suspect, changed gain_a by less than 1e-4.
+The drivers still matter for the e3 order of review finding R8, and now open the reset pfets 78 to 130 ps
+before the amplify pfets close when the two control pins switch together (``benches/switch_edges.sp``).

@@ -14,10 +14,9 @@ xota xinp xinn outp outn cmfb cmref ibias pd vdd vss ota
 xcmfb fbp fbn vcm cmref cmfb phi1 phi2 pd vdd vss cmfb
 
 * ota reset: outputs shorted, inputs on the top-plate voltage (vrefp)
-* the input reset has its own driver, so it opens no later than an amplify switch closes
 xinv_rst_o ota_rst ota_rst_b_o vdd vss tgate_inv_wide
 xrst_o fbp fbn ota_rst ota_rst_b_o vdd vss tgate_short
-xinv_rst_i ota_rst ota_rst_b_i vdd vss tgate_inv
+xinv_rst_i ota_rst ota_rst_b_i vdd vss tgate_inv_reset
 xrst_p xinp vrefp ota_rst ota_rst_b_i vdd vss tgate_reset
 xrst_n xinn vrefp ota_rst ota_rst_b_i vdd vss tgate_reset
 
@@ -28,7 +27,7 @@ xinv_a_top a_top a_top_b vdd vss tgate_inv
 xa_top_p atp vrefp a_top a_top_b vdd vss tgate_top
 xa_top_n atn vrefp a_top a_top_b vdd vss tgate_top
 
-xinv_a_amp a_amp a_amp_b vdd vss tgate_inv_wide
+xinv_a_amp a_amp a_amp_b vdd vss tgate_inv_amp
 xa_amp_p atp xinn a_amp a_amp_b vdd vss tgate_amp
 xa_amp_n atn xinp a_amp a_amp_b vdd vss tgate_amp
 
@@ -67,7 +66,7 @@ xinv_b_top b_top b_top_b vdd vss tgate_inv
 xb_top_p btp vrefp b_top b_top_b vdd vss tgate_top
 xb_top_n btn vrefp b_top b_top_b vdd vss tgate_top
 
-xinv_b_amp b_amp b_amp_b vdd vss tgate_inv_wide
+xinv_b_amp b_amp b_amp_b vdd vss tgate_inv_amp
 xb_amp_p btp xinn b_amp b_amp_b vdd vss tgate_amp
 xb_amp_n btn xinp b_amp b_amp_b vdd vss tgate_amp
 

@@ -9,11 +9,23 @@ xp enb en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends tgate_inv
 
-* for the wide pfet gates of the feedback, amplify and output-short groups
+* for the wide pfet gates of the feedback and output-short groups
 .subckt tgate_inv_wide en enb vdd vss
 xp enb en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 .ends tgate_inv_wide
+
+* the ota input reset and the amplify switches change on the same e3 edge, and at vrefp only their pfets conduct.
+* a strong pull-up here and a long pull-down in tgate_inv_amp make the reset pfets open before the amplify pfets close.
+.subckt tgate_inv_reset en enb vdd vss
+xp enb en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+.ends tgate_inv_reset
+
+.subckt tgate_inv_amp en enb vdd vss
+xp enb en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends tgate_inv_amp
 
 * top plate to the top-plate voltage
 * small, because its channel charge lands on the sampled top plate; only the pfet conducts at 1.2 V
@@ -60,10 +72,11 @@ xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 
 .ends tgate_short
 
 * ota input to the top-plate voltage in reset
-* small, because the charge it leaves on the input on opening reaches the next residue
+* as wide as the amplify switch, because the output short kicks the ota inputs by about 0.25 V at e2 and
+* they must be back at vrefp by e3, 6 ns later at ff, or the difference joins the next residue
 .subckt tgate_reset a b en enb vdd vss
-xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 .ends tgate_reset
 
 * common-mode feedback refresh
