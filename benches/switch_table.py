@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import textwrap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "benches/switch.toml"
@@ -95,7 +96,7 @@ def edge_table(out):
     for corner in CORNERS:
         log = out / "spec" / "switch_edges" / corner / "run.log"
         figures = read_figures(log)
-        rows.append([corner] + [f"{need(figures, name, log):.0f}" for name, _ in EDGES])
+        rows.append([corner] + [str(round(need(figures, name, log))) for name, _ in EDGES])
     return simple_table(["Corner"] + [title for _, title in EDGES], rows)
 
 
@@ -125,9 +126,9 @@ def main():
     lines.append("")
     lines += resistance_table(ROOT / OUT)
     lines.append("")
-    lines.append("Power-down current of mdac and bias into each source, written by "
+    lines.append("Power-down current that mdac and bias draw from each source, written by "
                  f"benches/switch_table.py from benches/mdac_pd.sp on the schematic at {PD_CORNER}. "
-                 "A negative current flows out of the circuit into the source.")
+                 "A negative current flows from the circuit into the source.")
     lines.append("")
     lines += leakage_table(ROOT / (OUT + "_pd"))
     lines.append("")
@@ -138,6 +139,8 @@ def main():
     lines += edge_table(ROOT / (OUT + "_edges"))
     lines += ["", END]
 
+    lines = [textwrap.fill(line, 110) if not line.startswith(("=", ".. ")) and "  " not in line else line
+             for line in lines]
     text = DOC.read_text()
     if BEGIN not in text or END not in text:
         sys.exit(f"switch_table: {DOC} has no {BEGIN} and {END} lines")

@@ -50,7 +50,7 @@ measured 120 kOhm at 0.8 V and 170 kOhm at 1.0 V, and the gates in the converter
 that resistance a sampling bank is still tens of millivolts from the residue at the end of its window, and
 the gain bench read gain_b as 1.973 at ss against at most 1.96. The switches are now low-Vt gates sized by
 role (``doc/switches.rst``). The largest value from 0.4 to 1.2 V at ss is 47 kOhm, on the clear and CMFB
-switches, and gain_b reads 1.950 at ss on the schematic.
+switches, and gain_b reads 1.9497 at ss on the schematic.
 
 OTA input reset too weak for the gap
 ------------------------------------
@@ -62,7 +62,7 @@ loop opens at e2 and the output short closes, the OTA inputs are kicked by about
 directions, and the small reset (about 8 kOhm on some 0.3 pF) left them 6 mV from vrefp at e3. That
 difference joined the next residue. It scales with the residue held before the gap, so only bank A's point
 after the 0.47 V residue of cycle 2 showed it. The reset now has the widths of the amplify switch, and bank A
-reads 1.9502 at tt with a 0.04 mV offset.
+reads 1.9502 at tt with an offset under 0.05 mV.
 
 Swapping the drivers of the reset and amplify groups, the first suspect, changed gain_a by less than 1e-4.
 The drivers still matter for the e3 order of review finding R8, and now open the reset pfets 78 to 130 ps

@@ -141,4 +141,66 @@ The tables below are rewritten by ``python3 benches/switch_table.py``, which run
 ``benches/switch.toml``.
 
 .. switch tables begin
+
+On-resistance in kOhm, written by benches/switch_table.py from the switch bench (benches/switch.sp) on the
+schematic at each corner. Largest is the greatest value from 0.4 to 1.2 V in 10 mV steps.
+
+================  ==============  ============  =====  =====  =====  =======
+Switch            Variant         Corner        0.4 V  0.8 V  1.2 V  Largest
+================  ==============  ============  =====  =====  =====  =======
+top plate         tgate_top       tt_1v80_27C   2.85   5.00   7.96   9.18
+top plate         tgate_top       ss_1v62_m40C  3.91   40.57  9.03   40.57
+top plate         tgate_top       ff_1v98_85C   2.27   2.90   4.94   4.94
+amplify           tgate_amp       tt_1v80_27C   1.04   1.68   1.86   2.25
+amplify           tgate_amp       ss_1v62_m40C  1.29   10.87  2.01   10.87
+amplify           tgate_amp       ff_1v98_85C   0.89   1.03   1.37   1.37
+sampling          tgate_sample    tt_1v80_27C   2.30   4.21   7.95   8.96
+sampling          tgate_sample    ss_1v62_m40C  3.07   35.78  9.03   36.73
+sampling          tgate_sample    ff_1v98_85C   1.86   2.44   4.55   4.55
+feedback          tgate_feedback  tt_1v80_27C   0.50   0.84   1.20   1.38
+feedback          tgate_feedback  ss_1v62_m40C  0.58   5.49   1.29   5.87
+feedback          tgate_feedback  ff_1v98_85C   0.44   0.54   0.82   0.82
+DAC               tgate_dac       tt_1v80_27C   1.04   1.98   3.87   4.33
+DAC               tgate_dac       ss_1v62_m40C  1.29   15.38  4.22   16.84
+DAC               tgate_dac       ff_1v98_85C   0.90   1.19   2.26   2.26
+clear             tgate_clear     tt_1v80_27C   2.85   5.17   9.40   10.67
+clear             tgate_clear     ss_1v62_m40C  3.91   46.66  10.73  47.21
+clear             tgate_clear     ff_1v98_85C   2.28   2.99   5.51   5.51
+OTA output short  tgate_short     tt_1v80_27C   0.24   0.40   0.59   0.67
+OTA output short  tgate_short     ss_1v62_m40C  0.27   2.21   0.63   2.54
+OTA output short  tgate_short     ff_1v98_85C   0.22   0.26   0.41   0.41
+OTA input reset   tgate_reset     tt_1v80_27C   1.04   1.68   1.86   2.25
+OTA input reset   tgate_reset     ss_1v62_m40C  1.29   10.87  2.01   10.87
+OTA input reset   tgate_reset     ff_1v98_85C   0.89   1.03   1.37   1.37
+CMFB              tgate_cmfb      tt_1v80_27C   2.85   5.17   9.40   10.67
+CMFB              tgate_cmfb      ss_1v62_m40C  3.91   46.66  10.73  47.21
+CMFB              tgate_cmfb      ff_1v98_85C   2.28   2.99   5.51   5.51
+================  ==============  ============  =====  =====  =====  =======
+
+Power-down current that mdac and bias draw from each source, written by benches/switch_table.py from
+benches/mdac_pd.sp on the schematic at ff_1v98_85C. A negative current flows from the circuit into the source.
+
+======  ============
+Source  Current (nA)
+======  ============
+vdd     2.119
+vrefp   -0.367
+vrefn   -0.003
+vcm     3.120
+vinp    0.001
+vinn    -0.002
+======  ============
+
+Complement edges at e3, written by benches/switch_table.py from benches/switch_edges.sp on the schematic. The
+reset lead is the time from the reset pfet gate to the amplify pfet gate crossing half the supply, and the pin
+lead the same for the two control pins.
+
+============  ===============  =================  ===================  =============
+Corner        Reset lead (ps)  Reset driver (ps)  Amplify driver (ps)  Pin lead (ps)
+============  ===============  =================  ===================  =============
+tt_1v80_27C   103              72                 171                  4
+ss_1v62_m40C  130              108                208                  30
+ff_1v98_85C   78               69                 148                  0
+============  ===============  =================  ===================  =============
+
 .. switch tables end

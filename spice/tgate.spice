@@ -1,9 +1,7 @@
-* transmission gates, one variant a role, and the complement drivers they share
-* low-vt halves keep mid-rail signals below about 40 kohm at 1.62 V and -40 C, where standard devices reach 450 kohm.
-* the low-vt pfet has a 0.35 um minimum length.
+* transmission gates and their complement drivers
 
 * complement drivers
-* high-vt pmos because a driver low in power-down leaks through its pmos, about 37 nA with a standard one at ff and 85 C
+* high-vt pmos, because a driver held low in power-down leaks through it, about 37 nA with a standard one at ff and 85 C
 .subckt tgate_inv en enb vdd vss
 xp enb en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -27,8 +25,12 @@ xp enb en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends tgate_inv_amp
 
+* switch variants
+* low-vt halves keep mid-rail signals under 50 kohm at 1.62 V and -40 C, where standard devices reach 450 kohm.
+* the low-vt pfet has a minimum length of 0.35 um.
+
 * top plate to the top-plate voltage
-* small, because its channel charge lands on the sampled top plate; only the pfet conducts at 1.2 V
+* small, because its channel charge lands on the sampled top plate. only the pfet conducts at 1.2 V.
 .subckt tgate_top a b en enb vdd vss
 xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
@@ -73,7 +75,7 @@ xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 
 
 * ota input to the top-plate voltage in reset
 * as wide as the amplify switch, because the output short kicks the ota inputs by about 0.25 V at e2 and
-* they must be back at vrefp by e3, 6 ns later at ff, or the difference joins the next residue
+* they must be back at vrefp by e3, or the difference joins the next residue
 .subckt tgate_reset a b en enb vdd vss
 xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
