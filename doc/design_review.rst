@@ -159,10 +159,11 @@ reading against the specification and the plan alone.
        loop then costs 25 to 50 degrees of phase margin, a sampling switch leaves tens of mV after the window,
        and the OTA reset does nothing in its 10 ns.
      - critical
-     - Not fixed yet. The gates must reach about 13 kOhm on the feedback switch, 140 kOhm on the sampling
-       switches and 4 kOhm on the output short over 0.4 to 1.2 V at ss.
-     - ``loop``, ``settle``, ``gain`` and ``convert`` at ss_1v62_m40C; an on-resistance sweep at the crossings.
-     - Open, listed in signoff/pending.
+     - Low-Vt transmission gates sized by role (``spice/tgate.spice``). At ss the feedback switch reaches 5.9 kOhm,
+       the sampling switches 36.7 kOhm and the output short 2.5 kOhm at worst over 0.4 to 1.2 V.
+     - ``loop``, ``settle``, ``gain`` and ``convert`` at ss_1v62_m40C; ``benches/switch.sp`` at the three corners
+       and the crossings (``doc/switches.rst``).
+     - Fixed. See the results table for the figures of the last whole run.
    * - C2
      - The radix pins would be swapped if the Horner multiplier were taken from the bank of the step after the
        decision being added; at ga = 1.952, gb = 1.948 code 512 then falls to 511.
@@ -198,7 +199,7 @@ reading against the specification and the plan alone.
      - With pd released just before a rising edge, the CMFB preset ends 1.43 us after release, near the bias
        start-up budget, and a start held high begins a conversion then.
      - minor
-     - The bias starts in 0.2 to 0.3 us (``startup`` bench), well inside the preset. A start gate of 5 us is
+     - The bias starts in 0.26 to 0.42 us (``startup`` bench), well inside the preset. A start gate of 5 us is
        left to the user, as the specification sets the wake row at 5 us.
      - ``wake`` bench at every corner.
      - See signoff/pending.
@@ -240,7 +241,7 @@ and the measurement code, each with a few short single-thread runs.
        three steps of the same decision, K and the offset from a step of the other decision, and every sampled
        plate lies within 0.15 V of 0.8 V a side (``plate_a_v``, ``plate_b_v`` print the largest).
      - ``gain`` at every corner and mismatch sample.
-     - STATUS_R1
+     - Fixed; see V1 for the fit.
    * - R2
      - ``settle`` read the OTA output after a 0.78 V step, not the charge that the sampling bank holds through
        mid-rail gates.
@@ -249,13 +250,13 @@ and the measurement code, each with a few short single-thread runs.
        at its normal top-plate opening against the end of a window one period longer, for residues of 0.05 to
        0.78 V, and prints the worst.
      - ``settle`` at every corner.
-     - STATUS_R2
+     - Fixed. 0.0165 mV worst at ss_1v62_m40C in a single-bench run; the whole run is in the results table.
    * - R3
      - ``startup`` timed entry into a band around its own final value, so a bias that never starts passed.
      - major
      - The figure fails unless ibias ends within 8 to 12 uA after each event.
      - ``startup``; a copy with the start-up device disabled, run by hand.
-     - STATUS_R3
+     - Fixed. The first bias then ended at 6.8 uA (ss) and 14.2 uA (ff), so it was redesigned as a weak-inversion beta multiplier on an n-diffusion resistor, which ends within 8.8 to 11.4 uA at every corner and crossing.
    * - R4
      - ``wake`` compared the first word with the next one of the same run, and cycle 0 began 5.43 us after
        release.
@@ -263,13 +264,13 @@ and the measurement code, each with a few short single-thread runs.
      - Cycle 0 begins 4.99 us after release. The second conversion is the reference and must lie within 3 LSB
        of the ideal code, and both are reconstructed with the gains that the bench measures at its corner.
      - ``wake`` at every corner.
-     - STATUS_R4
+     - Fixed. See the results table.
    * - R5
      - ``offset`` limited only the residue pair, while d1 comes from the vin pair.
      - major
      - ``offset_mv`` is the worse of the two paths in every sample. The decision time at 1 mV is printed.
      - ``offset``, 30 samples at every corner; a copy with one vin device narrowed, run by hand.
-     - STATUS_R5
+     - Fixed. Copies with one input device narrowed to w = 11 read 19.2 mV on the slipped path, in both orders.
    * - R6
      - ``convert`` loaded the exact flip-around words, refused the legal pair 1.96 and 1.90, and no test caught
        swapped banks.
@@ -287,22 +288,22 @@ and the measurement code, each with a few short single-thread runs.
    * - R8
      - ``ota_rst`` opened 11 ps (ss) before ``a_amp`` closed, both from e3.
      - medium
-     - STATUS_R8_FIX
-     - STATUS_R8_TEST
-     - STATUS_R8
+     - The OTA reset opens at e3 and the amplify switches, DACs and top plates close at e4, a step of the edge chain later.
+     - ``make edges`` (``benches/edges.sp``) at tt, ss and ff.
+     - Fixed. 4.2 ns at tt, 7.0 ns at ss, 3.1 ns at ff (worst bank). No signoff check holds it, listed in signoff/pending.
    * - R9
      - The amplifying bank's DAC followed ``dec`` from edac until e2, so a bank still in feedback swapped
        references.
      - minor
-     - STATUS_R9_FIX
+     - The comparator output is taken into a latch from e1d to e2 and applied to both DAC selects between e3 and e4, when no bank is in feedback. The logic records that applied copy.
      - ``gain`` (block schedule); ``convert``.
-     - STATUS_R9
+     - Fixed. ``make edges`` prints the DAC hold margin (4.05 ns at tt, 6.62 ns at ss, 3.18 ns at ff).
    * - R10
      - ``loop`` measured phase margin only at the common-mode operating point.
      - minor
      - ``loop`` also holds the outputs at +0.8 and -0.8 V differential and prints the worst of six points.
      - ``loop`` at every corner.
-     - STATUS_R10
+     - Fixed; see V1 for the fit.0
 
 Review of the changed plan, second round
 ----------------------------------------
@@ -352,16 +353,16 @@ by reading against the specification and the plan alone, with short single-threa
      - The block decks used edge times that clkgen does not make, so their amplify window was 4.5 ns (tt) to
        17.5 ns (ss) longer than the converter's, and the settling error read low by up to 1.4 times.
      - medium
-     - STATUS_V4_FIX
-     - STATUS_V4_TEST
-     - STATUS_V4
+     - The block decks take clkgen's ss edge times (top plate 3.3 ns, break 23.4 ns, OTA reset end 32.6 ns, make 39.8 ns), so their 678 ns window is never longer than the converter's, and residues are read at the top-plate opening.
+     - ``tests/test_schedule.py`` fails when the window exceeds 678 ns or the edge order changes.
+     - Fixed.
    * - V5
      - The logic clock kept running in power-down, and every 200 fF of clock pins drew 0.6 uA at ff, 1.98 V,
        85 C, against the 0.4 uA share of the header and the gated logic.
      - medium
-     - STATUS_V5_FIX
+     - The logic clock is gated by the sleep latch (``lclk``), while the always-on wake chain keeps the free-running clock.
      - ``supply`` at ff_1v98_85C with the clock running in power-down.
-     - STATUS_V5
+     - Fixed in clkgen. See the results table for supply.idd_pd_ua.
    * - V6
      - No bench saw the OTA lose gain at large residues, and the loop bench's swing check could never trip
        because the inductors force the swing.

@@ -54,4 +54,44 @@ Crossings
 Before the corners count as closed, each block's shortest bench runs once at the corners that the signoff
 corners leave out (``make crossings``, ``benches/crossings.toml``). Every figure is recorded here, failures too.
 
-CROSSINGS_TABLE
+The offset and startup figures come from single-bench ``signoff sim`` runs of ``benches/crossings.toml`` on
+the schematic, the startup ones with the present bias. The switch on-resistances at the crossings are in
+``doc/switches.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - offset_mv, nominal
+     - tdec_ns
+     - startup time_us
+     - ibias (uA)
+   * - ss_1v62_85C
+     - 0.0002
+     - 1.934
+     - 0.415
+     - 8.834
+   * - ff_1v62_85C
+     - 0.0025
+     - 1.386
+     - 0.375
+     - 10.604
+   * - ff_1v98_m40C
+     - 0.0007
+     - 1.149
+     - 0.255
+     - 11.403
+   * - ss_1v62_m40C_rclow
+     - -0.0029
+     - 2.059
+     - 0.295
+     - 11.362
+   * - ff_1v98_85C_rchigh
+     - 0.0029
+     - 1.165
+     - 0.385
+     - 8.869
+
+The offset figures at the crossings were taken with the 60-decision servo, before it was shortened to 40
+decisions. Every crossing figure meets its row. The first bias missed the 8 to 12 uA band at ff_1v62_85C
+(13.44 uA), which the present bias mends. CROSSINGS_LOOP

@@ -81,6 +81,7 @@ SKY130 PDK under `$PDK_ROOT`.
 | `make test` | the Python tests of the measurement package and the bench generator |
 | `make sim BENCH=gain CORNER=ss_1v62_m40C` | one bench at one corner |
 | `make crossings` | the shortest bench of each block at the five crossing corners, outside CI |
+| `make edges` | clkgen's break-before-make margins at tt, ss and ff, which no row holds |
 | `make decks` | the gain and settle decks, from `benches/schedule.py` |
 | `bash .ci/run` | everything CI runs: build, tests, and `signoff run` of every configuration |
 
