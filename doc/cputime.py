@@ -12,6 +12,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from markers import replace_block
+
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc" / "verification.rst"
 BEGIN = ".. cpu table: written by doc/cputime.py from a signoff run; do not edit by hand"
@@ -63,12 +65,7 @@ def main(argv):
     parser.add_argument("--run", required=True)
     parser.add_argument("--spec", default=str(ROOT / "build" / "signoff" / "kowhai_radix" / "spec"))
     args = parser.parse_args(argv)
-    text = DOC.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        sys.exit("doc/verification.rst must hold the cpu table markers once each")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    DOC.write_text(head + rst_table(collect(Path(args.spec)), args.run) + tail)
+    replace_block(DOC, BEGIN, END, rst_table(collect(Path(args.spec)), args.run))
 
 
 if __name__ == "__main__":

@@ -12,6 +12,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from markers import replace_block
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kowhai_radix.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
@@ -97,12 +99,7 @@ def main(argv):
     parser.add_argument("--run", required=True, help="the run that made the figures, as the README names it")
     parser.add_argument("--values", default=str(ROOT / "build" / "signoff" / "kowhai_radix" / "spec" / "values.csv"))
     args = parser.parse_args(argv)
-    text = README.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        sys.exit("README.md must hold the results markers once each")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    README.write_text(head + table(read_values(args.values), args.run) + tail)
+    replace_block(README, BEGIN, END, table(read_values(args.values), args.run))
 
 
 if __name__ == "__main__":
