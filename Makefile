@@ -44,7 +44,7 @@ crossings: rtl
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner --schematic --samples 0 \
-	        > build/crossings/$$bench.$$corner.log 2>&1; \
+	        --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
 	    echo "$$bench $$corner exit $$?"; grep -h "^row\|^$$bench " build/crossings/$$bench.$$corner.log; \
 	done; done
 

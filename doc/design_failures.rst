@@ -114,3 +114,14 @@ reads 1.9502 at tt with an offset under 0.05 mV.
 Swapping the drivers of the reset and amplify groups, the first suspect, changed gain_a by less than 1e-4.
 The drivers still matter for the e3 order of review finding R8, and now open the reset pfets 78 to 130 ps
 before the amplify pfets close when the two control pins switch together (``benches/switch_edges.sp``).
+
+Gain fit through poorly spread points
+-------------------------------------
+
+The first block gain bench fitted bank A through two steps sampled from vin and one from a residue, and bank B
+through two points 0.117 V apart. Errors of a fraction of a millivolt then moved a gain by about 0.002. Two
+nominally identical banks read a difference of -0.0014 at ss, and bank B read a gain above one plus its own DAC
+step, which a flip-around stage cannot have. Each bank is now fitted through three steps of one decision on one
+sampling path, spread over 0.28 V (bank A) and 0.23 V (bank B). The fit residual is 1 to 5 uV, the difference of
+the two banks is within 1.5e-4 of zero over the three corners, and the default reltol agrees with 1e-4 within
+2e-4.

@@ -89,7 +89,8 @@ def table(values, run):
         where, value, unit, netlist = min(found, key=lambda item: margin(item[1], spec))
         met = margin(value, spec) >= 0
         status = "met" if met else ("unmet, stretch" if spec.get("stretch") else "unmet: " + pending.get(name, "not listed"))
-        lines.append(f"| {name} | {limit_text(spec)} | {value:.6g} {unit} | {where} | {netlist} | {status} |")
+        figure = f"{value:.6g} {unit}".strip()
+        lines.append(f"| {name} | {limit_text(spec)} | {figure} | {where} | {netlist} | {status} |")
     lines += ["", END]
     return "\n".join(lines)
 

@@ -46,6 +46,109 @@ CPU time
 --------
 
 .. cpu table: written by doc/cputime.py from a signoff run; do not edit by hand
+
+Run: the same signoff run; each figure is ngspice's own analysis time, which counts the wall time of a run while up to 15 runs shared 8 cores, so the sum exceeds the 166 CPU-minutes of user time that the whole run took. Total 262.8 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Runs
+     - CPU-minutes
+   * - convert
+     - ff_1v98_85C
+     - 1
+     - 46.4
+   * - convert
+     - ss_1v62_m40C
+     - 1
+     - 49.4
+   * - convert
+     - tt_1v80_27C
+     - 1
+     - 47.4
+   * - gain
+     - ff_1v98_85C
+     - 17
+     - 8.7
+   * - gain
+     - ss_1v62_m40C
+     - 17
+     - 7.6
+   * - gain
+     - tt_1v80_27C
+     - 17
+     - 8.5
+   * - loop
+     - ff_1v98_85C
+     - 1
+     - 0.2
+   * - loop
+     - ss_1v62_m40C
+     - 1
+     - 0.2
+   * - loop
+     - tt_1v80_27C
+     - 1
+     - 0.2
+   * - offset
+     - ff_1v98_85C
+     - 30
+     - 3.8
+   * - offset
+     - ss_1v62_m40C
+     - 30
+     - 3.3
+   * - offset
+     - tt_1v80_27C
+     - 30
+     - 3.6
+   * - settle
+     - ff_1v98_85C
+     - 1
+     - 0.3
+   * - settle
+     - ss_1v62_m40C
+     - 1
+     - 0.3
+   * - settle
+     - tt_1v80_27C
+     - 1
+     - 0.3
+   * - startup
+     - ff_1v98_85C
+     - 1
+     - 0.1
+   * - startup
+     - ss_1v62_m40C
+     - 1
+     - 0.1
+   * - startup
+     - tt_1v80_27C
+     - 1
+     - 0.1
+   * - supply
+     - ff_1v98_85C
+     - 1
+     - 14.1
+   * - supply
+     - tt_1v80_27C
+     - 1
+     - 14.4
+   * - wake
+     - ff_1v98_85C
+     - 1
+     - 17.6
+   * - wake
+     - ss_1v62_m40C
+     - 1
+     - 18.4
+   * - wake
+     - tt_1v80_27C
+     - 1
+     - 17.7
+
 .. end of cpu table
 
 Crossings
