@@ -1,6 +1,7 @@
 switch edges of clkgen through one short conversion
 * cycle 0 at the third rising edge after reset, then banks a, b, a and cycle 12
-.include ../spice/tgate.spice
+.include ../spice/mdac.spice
+.include ../spice/bias.spice
 
 * supply, and the logic rail through its header
 vdd vdd 0 {vdd}
@@ -41,54 +42,20 @@ xclkgen clk pd rst_n start cmpp cmpn samp_in amp_a amp_b sel busy
 + b_top b_amp b_sout b_fout b_dacp b_dacn b_clr
 + ota_rst phi1 phi2 cmp_clk cmp_sel lclk lrst_n lstart lhalt dec sleep vdd vddl 0 clkgen
 
-* switch loads: the tgates that each port drives in mdac and cmfb, held on vcm
-xl_a_top1 vcm vcm a_top vdd 0 tgate
-xl_a_top2 vcm vcm a_top vdd 0 tgate
-xl_b_top1 vcm vcm b_top vdd 0 tgate
-xl_b_top2 vcm vcm b_top vdd 0 tgate
-xl_a_amp1 vcm vcm a_amp vdd 0 tgate
-xl_a_amp2 vcm vcm a_amp vdd 0 tgate
-xl_b_amp1 vcm vcm b_amp vdd 0 tgate
-xl_b_amp2 vcm vcm b_amp vdd 0 tgate
-xl_a_in1 vcm vcm a_in vdd 0 tgate
-xl_a_in2 vcm vcm a_in vdd 0 tgate
-xl_a_in3 vcm vcm a_in vdd 0 tgate
-xl_a_in4 vcm vcm a_in vdd 0 tgate
-xl_a_sout1 vcm vcm a_sout vdd 0 tgate
-xl_a_sout2 vcm vcm a_sout vdd 0 tgate
-xl_b_sout1 vcm vcm b_sout vdd 0 tgate
-xl_b_sout2 vcm vcm b_sout vdd 0 tgate
-xl_a_fout1 vcm vcm a_fout vdd 0 tgate
-xl_a_fout2 vcm vcm a_fout vdd 0 tgate
-xl_b_fout1 vcm vcm b_fout vdd 0 tgate
-xl_b_fout2 vcm vcm b_fout vdd 0 tgate
-xl_a_dacp1 vcm vcm a_dacp vdd 0 tgate
-xl_a_dacp2 vcm vcm a_dacp vdd 0 tgate
-xl_a_dacn1 vcm vcm a_dacn vdd 0 tgate
-xl_a_dacn2 vcm vcm a_dacn vdd 0 tgate
-xl_b_dacp1 vcm vcm b_dacp vdd 0 tgate
-xl_b_dacp2 vcm vcm b_dacp vdd 0 tgate
-xl_b_dacn1 vcm vcm b_dacn vdd 0 tgate
-xl_b_dacn2 vcm vcm b_dacn vdd 0 tgate
-xl_a_clr1 vcm vcm a_clr vdd 0 tgate
-xl_a_clr2 vcm vcm a_clr vdd 0 tgate
-xl_a_clr3 vcm vcm a_clr vdd 0 tgate
-xl_a_clr4 vcm vcm a_clr vdd 0 tgate
-xl_b_clr1 vcm vcm b_clr vdd 0 tgate
-xl_b_clr2 vcm vcm b_clr vdd 0 tgate
-xl_b_clr3 vcm vcm b_clr vdd 0 tgate
-xl_b_clr4 vcm vcm b_clr vdd 0 tgate
-xl_ota_rst1 vcm vcm ota_rst vdd 0 tgate
-xl_ota_rst2 vcm vcm ota_rst vdd 0 tgate
-xl_ota_rst3 vcm vcm ota_rst vdd 0 tgate
-xl_phi1_1 vcm vcm phi1 vdd 0 tgate
-xl_phi1_2 vcm vcm phi1 vdd 0 tgate
-xl_phi1_3 vcm vcm phi1 vdd 0 tgate
-xl_phi1_4 vcm vcm phi1 vdd 0 tgate
-xl_phi2_1 vcm vcm phi2 vdd 0 tgate
-xl_phi2_2 vcm vcm phi2 vdd 0 tgate
-xl_phi2_3 vcm vcm phi2 vdd 0 tgate
-xl_phi2_4 vcm vcm phi2 vdd 0 tgate
+* switch loads: the multiplying stage itself, idle at the common mode
+vrp vrp_src 0 {vrefp}
+rrp vrp_src vrefp 10
+crp vrefp 0 1n
+vrn vrn_src 0 {vrefn}
+rrn vrn_src vrefn 10
+crn vrefn 0 1n
+vin vin_src 0 {vcm}
+rin vin_src vin 200
+xbias ibias pd vdd 0 bias
+xload vin vin vrefp vrefn vcm res_p res_n res_p res_n ibias pd
++ a_top a_amp a_in a_sout a_fout a_dacp a_dacn a_clr
++ b_top b_amp b_sout b_fout b_dacp b_dacn b_clr
++ ota_rst phi1 phi2 vdd 0 mdac
 
 * comparator clock and select inputs
 xl_clk_p clk_load cmp_clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
@@ -121,46 +88,46 @@ cw_cmp_sel cmp_sel 0 5f
 .control
 save v(vdd) v(dec) v(a_top) v(b_top) v(a_amp) v(b_amp) v(a_in) v(a_sout) v(b_sout) v(a_fout) v(b_fout)
 + v(a_dacp) v(b_dacn) v(a_clr) v(b_clr) v(ota_rst) v(phi1) v(phi2)
-+ v(xl_a_top1.enb) v(xl_b_top1.enb) v(xl_a_amp1.enb) v(xl_b_amp1.enb) v(xl_a_in1.enb) v(xl_a_sout1.enb)
-+ v(xl_b_sout1.enb) v(xl_a_fout1.enb) v(xl_b_fout1.enb) v(xl_a_dacp1.enb) v(xl_b_dacn1.enb)
-+ v(xl_a_clr1.enb) v(xl_b_clr1.enb) v(xl_ota_rst1.enb) v(xl_phi1_1.enb) v(xl_phi2_1.enb)
++ v(xload.a_top_b) v(xload.b_top_b) v(xload.a_amp_b) v(xload.b_amp_b) v(xload.a_in_b) v(xload.a_sout_b)
++ v(xload.b_sout_b) v(xload.a_fout_b) v(xload.b_fout_b) v(xload.a_dacp_b) v(xload.b_dacn_b)
++ v(xload.a_clr_b) v(xload.b_clr_b) v(xload.ota_rst_b_i) v(xload.xcmfb.phi1b) v(xload.xcmfb.phi2b)
 tran 20p 5.07u 0 1n
 
 * a switch conducts while its nfet gate is above 0.3 vdd or its pfet gate below 0.7 vdd
 define mx(a, b) (a + b + abs(a - b)) / 2
 define mn(a, b) (a + b - abs(a - b)) / 2
 let n_a_amp = v(a_amp) / v(vdd)
-let nb_a_amp = v(xl_a_amp1.enb) / v(vdd)
+let nb_a_amp = v(xload.a_amp_b) / v(vdd)
 let n_a_clr = v(a_clr) / v(vdd)
-let nb_a_clr = v(xl_a_clr1.enb) / v(vdd)
+let nb_a_clr = v(xload.a_clr_b) / v(vdd)
 let n_a_dacp = v(a_dacp) / v(vdd)
-let nb_a_dacp = v(xl_a_dacp1.enb) / v(vdd)
+let nb_a_dacp = v(xload.a_dacp_b) / v(vdd)
 let n_a_fout = v(a_fout) / v(vdd)
-let nb_a_fout = v(xl_a_fout1.enb) / v(vdd)
+let nb_a_fout = v(xload.a_fout_b) / v(vdd)
 let n_a_in = v(a_in) / v(vdd)
-let nb_a_in = v(xl_a_in1.enb) / v(vdd)
+let nb_a_in = v(xload.a_in_b) / v(vdd)
 let n_a_sout = v(a_sout) / v(vdd)
-let nb_a_sout = v(xl_a_sout1.enb) / v(vdd)
+let nb_a_sout = v(xload.a_sout_b) / v(vdd)
 let n_a_top = v(a_top) / v(vdd)
-let nb_a_top = v(xl_a_top1.enb) / v(vdd)
+let nb_a_top = v(xload.a_top_b) / v(vdd)
 let n_b_amp = v(b_amp) / v(vdd)
-let nb_b_amp = v(xl_b_amp1.enb) / v(vdd)
+let nb_b_amp = v(xload.b_amp_b) / v(vdd)
 let n_b_clr = v(b_clr) / v(vdd)
-let nb_b_clr = v(xl_b_clr1.enb) / v(vdd)
+let nb_b_clr = v(xload.b_clr_b) / v(vdd)
 let n_b_dacn = v(b_dacn) / v(vdd)
-let nb_b_dacn = v(xl_b_dacn1.enb) / v(vdd)
+let nb_b_dacn = v(xload.b_dacn_b) / v(vdd)
 let n_b_fout = v(b_fout) / v(vdd)
-let nb_b_fout = v(xl_b_fout1.enb) / v(vdd)
+let nb_b_fout = v(xload.b_fout_b) / v(vdd)
 let n_b_sout = v(b_sout) / v(vdd)
-let nb_b_sout = v(xl_b_sout1.enb) / v(vdd)
+let nb_b_sout = v(xload.b_sout_b) / v(vdd)
 let n_b_top = v(b_top) / v(vdd)
-let nb_b_top = v(xl_b_top1.enb) / v(vdd)
+let nb_b_top = v(xload.b_top_b) / v(vdd)
 let n_ota_rst = v(ota_rst) / v(vdd)
-let nb_ota_rst = v(xl_ota_rst1.enb) / v(vdd)
+let nb_ota_rst = v(xload.ota_rst_b_i) / v(vdd)
 let n_phi1 = v(phi1) / v(vdd)
-let nb_phi1 = v(xl_phi1_1.enb) / v(vdd)
+let nb_phi1 = v(xload.xcmfb.phi1b) / v(vdd)
 let n_phi2 = v(phi2) / v(vdd)
-let nb_phi2 = v(xl_phi2_1.enb) / v(vdd)
+let nb_phi2 = v(xload.xcmfb.phi2b) / v(vdd)
 let n_dec = v(dec) / v(vdd)
 
 * opening: the later of the two gates to leave conduction

@@ -197,4 +197,59 @@ the schematic, the startup ones with the present bias. The switch on-resistances
 
 The offset figures at the crossings were taken with the 60-decision servo, before it was shortened to 40
 decisions. Every crossing figure meets its row. The first bias missed the 8 to 12 uA band at ff_1v62_85C
-(13.44 uA), which the present bias mends. CROSSINGS_LOOP
+(13.44 uA), which the present bias mends.
+
+The loop bench (``loop``) and clkgen's edge bench (``make edges``, ``benches/edges.sp``, with the
+multiplying stage itself as the switch load) ran at the crossings too, on the schematic. Every phase margin is
+met. The edge bench failed at ff_1v62_85C: the measures of the second amplify cycle's edges found nothing, so
+no margin was taken there, and the cause is not known yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_deg
+     - pm_cm_deg
+     - loop_gain_db
+     - R8 margin (ns)
+     - DAC hold (ns)
+     - CMFB phase gap (ns)
+   * - ss_1v62_85C
+     - 106.75
+     - 95.31
+     - 61.45
+     - 7.82
+     - 7.54
+     - 4.37
+   * - ff_1v62_85C
+     - 100.04
+     - 92.55
+     - 59.06
+     - failed
+     - failed
+     - failed
+   * - ff_1v98_m40C
+     - 96.92
+     - 91.83
+     - 68.10
+     - 2.21
+     - 2.29
+     - 1.16
+   * - ss_1v62_m40C_rclow
+     - 99.25
+     - 94.99
+     - 65.81
+     - 5.43
+     - 5.22
+     - 2.93
+   * - ff_1v98_85C_rchigh
+     - 96.37
+     - 91.84
+     - 64.77
+     - 10.33
+     - 3.57
+     - 2.05
+
+At the three signoff corners the edge bench gives an R8 margin of 3.89 ns (tt), 7.00 ns (ss) and 3.08 ns (ff),
+a DAC hold of 3.79, 6.56 and 3.19 ns, and a CMFB phase gap of 2.25, 3.48 and 1.61 ns. The loop gain at 1 kHz
+reaches only 59.06 dB at ff_1v62_85C, at the 59 dB that 66 dB of OTA gain gives at a feedback factor of 0.46.
