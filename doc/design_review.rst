@@ -290,7 +290,7 @@ and the measurement code, each with a few short single-thread runs.
      - medium
      - The OTA reset opens at e3 and the amplify switches, DACs and top plates close at e4, a step of the edge chain later.
      - ``make edges`` (``benches/edges.sp``) at tt, ss and ff.
-     - Fixed. 4.2 ns at tt, 7.0 ns at ss, 3.1 ns at ff (worst bank). No signoff check holds it, listed in signoff/pending.
+     - Fixed. 3.89 ns at tt, 7.00 ns at ss, 3.08 ns at ff (worst bank, mdac as the load). No signoff check holds it, listed in signoff/pending.
    * - R9
      - The amplifying bank's DAC followed ``dec`` from edac until e2, so a bank still in feedback swapped
        references.
