@@ -3,11 +3,9 @@
 
 import sys
 
-from command import ROOT, folder, simulate_all
+from command import folder, simulate_all
 
-sys.path.insert(0, str(ROOT))
-
-from kowhai.bench import code_errors, read_figures, read_words  # noqa: E402
+from kowhai.bench import code_errors, read_figures, read_words
 
 # code centres near both ends and across the range, and exactly 0 V, where a residue sits nanovolts from the
 # threshold and the applied decision is the one recorded

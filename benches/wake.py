@@ -3,12 +3,9 @@
 
 import sys
 
-from command import ROOT, folder, simulate_all
+from command import folder, simulate_all
 
-sys.path.insert(0, str(ROOT))
-
-from kowhai import to_codes  # noqa: E402
-from kowhai.bench import ideal_codes, read_figures, read_words  # noqa: E402
+from kowhai.bench import code_errors, ideal_codes, read_figures, read_words
 
 LEVEL = 0.45078125
 RELEASE = 0.72e-6
@@ -26,13 +23,13 @@ def main():
     words, times = read_words(wake)
     if words.size != 2:
         sys.exit(f"wake: {words.size} words, the bench makes 2")
-    codes = to_codes(words, gains["gain_a"], gains["gain_b"])
+    codes, errors = code_errors(words, [LEVEL, LEVEL], gains["gain_a"], gains["gain_b"])
     ideal = int(ideal_codes([LEVEL])[0])
     for word, time, code in zip(words, times, codes):
         print(f"word {word:03x} at {time * 1e6:.3f} us, code {code}")
 
     start_us = 1e6 * (times[0] - WORD_AFTER_START - RELEASE)
-    reference = abs(int(codes[1]) - ideal)
+    reference = abs(int(errors[1]))
     print(f"gain_a = {gains['gain_a']:.6f}")
     print(f"gain_b = {gains['gain_b']:.6f}")
     print(f"start_after_release_us = {start_us:.3f}")
