@@ -1,9 +1,3 @@
-# transmission-gate cells of the multiplying stage
-#
-# Every cell is one or more rows of guarded devices with vertical metal1 lines on both sides. Horizontal
-# metal2 tracks run in a channel above each row and through the gate contacts at its foot, so metal1 is
-# vertical and metal2 horizontal everywhere outside the devices.
-
 set switches_track_pitch 0.55
 set switches_pin_pitch 1.5
 set switches_wide_pins {vdd vss}
@@ -53,8 +47,9 @@ proc switches_add {name key value} {
     dict lappend table $key $value
 }
 
-# left and right: lines {net pinned rows}, rows "all" or row indices; rows listed from the bottom up;
-# sides: net and offset below the top edge of each right-edge pin
+# metal1 runs vertically and metal2 horizontally everywhere outside the devices.
+# left and right hold lines {net pinned rows}, with rows "all" or a list of row indices counted from the bottom.
+# sides holds each right-edge pin as a net and its offset below the top edge.
 proc switches_draw {cell left right rows sides} {
     load $cell
     set pitch $::switches_track_pitch
@@ -262,7 +257,13 @@ proc switches_draw {cell left right rows sides} {
         }
     }
 
-    set ::size($cell) [switches_round [list $width $height]]
+    select top cell
+    lassign [lmap value [box values] {expr {$value * 0.005}}] x1 y1 x2 y2
+    select clear
+    if {abs($x1) > 0.001 || abs($y1) > 0.001 || abs($y2 - $height) > 0.001} {
+        error "$cell spans $x1 $y1 $x2 $y2"
+    }
+    set ::size($cell) [switches_round [list $x2 $y2]]
     save $cell
 }
 
@@ -303,7 +304,10 @@ set switches_drivers {
 }
 
 proc switches_row {en enb driver gates} {
-    set items [switches_driver inv_$enb $driver $en $enb]
+    set items {}
+    if {$driver ne ""} {
+        set items [switches_driver inv_$enb $driver $en $enb]
+    }
     foreach gate $gates {
         lassign $gate name variant a b
         lappend items {*}[switches_gate $name $variant $en $enb $a $b]
@@ -340,8 +344,10 @@ proc draw_reset_switches {} {
 }
 
 proc draw_input_switches {} {
-    set rows [list [switches_row en en_b inv {{ins_p sample sp vinp} {ins_n sample sn vinn} {inf_p sample fp vinp} {inf_n sample fn vinn}}]]
-    set left {{vdd 1 all} {en 1 all} {vinp 1 all} {vinn 1 all}}
+    set rows [list \
+        [switches_row en en_b "" {{inf_p sample fp vinp} {inf_n sample fn vinn}}] \
+        [switches_row en en_b inv {{ins_p sample sp vinp} {ins_n sample sn vinn}}]]
+    set left {{vdd 1 all} {en 1 all} {en_b 0 all} {vinp 1 all} {vinn 1 all}}
     set right {{vss 1 all} {sp 1 all} {sn 1 all} {fp 1 all} {fn 1 all}}
     switches_draw input_switches $left $right $rows {}
 }
