@@ -39,6 +39,9 @@ proc draw_capbank {} {
     set width [expr {$left + ($columns - 1) * $pitch + $unit_width}]
 
     set bottom_nets {sp fp sn fn}
+    # with the lines in this order along a column, the wiring adds the same capacitance per unit
+    # to cs and cf (within 1% on both halves), so the bank keeps its 19/20 ratio
+    set line_order {fp sp sn fn}
     set offsets {tp 4 tn 8 sp 12 sn 16 fp 20 fn 24 vss 28}
     set bus_y {sp 0.3 fp 1.5 sn 2.7 fn 3.9}
     set riser_x {sp 1.5 sn 2.5 fp 3.5 fn 4.5 vss 5.5}
@@ -85,7 +88,7 @@ proc draw_capbank {} {
             }
 
             # bottom plate down to its line, the outer two through a short stub
-            set line_x [expr {$x + 4.65 + 0.7 * [lsearch $bottom_nets $plate]}]
+            set line_x [expr {$x + 4.65 + 0.7 * [lsearch $line_order $plate]}]
             if {$line_x + 0.205 > $x + $unit_width} {
                 rect metal3 [expr {$x + 5.5}] [expr {$y + 1.9}] [expr {$line_x + 0.205}] [expr {$y + 2.5}]
             }
@@ -114,7 +117,7 @@ proc draw_capbank {} {
     # bottom-plate lines along the right side of every active column, buses below the array
     for {set column 1} {$column < $columns - 1} {incr column} {
         foreach net $bottom_nets {
-            set x [expr {$left + $column * $pitch + 4.65 + 0.7 * [lsearch $bottom_nets $net]}]
+            set x [expr {$left + $column * $pitch + 4.65 + 0.7 * [lsearch $line_order $net]}]
             rect metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $column_top
             via m3contact $x [dict get $bus_y $net]
         }
