@@ -45,6 +45,8 @@ proc draw_capbank {} {
     set offsets {tp 4 tn 8 sp 12 sn 16 fp 20 fn 24 vss 28}
     set bus_y {sp 0.3 fp 1.5 sn 2.7 fn 3.9}
     set riser_x {sp 1.5 sn 2.5 fp 3.5 fn 4.5 vss 5.5}
+    # the tp riser starts 6.6 um higher and ends 4 um higher than the tn riser;
+    # placing it 2.6 um further from the pins gives both summing nodes the same wire length
     set top_x {tn 7.0 tp 9.6}
     foreach {net offset} $offsets {
         dict set pin_y $net [expr {$height - $offset}]
@@ -97,6 +99,7 @@ proc draw_capbank {} {
     }
 
     # top-plate lines, tp above every active row and tn below it
+    # every line runs on to the tn riser, so each line crosses the riser of the other net once
     for {set row 1} {$row < $rows - 1} {incr row} {
         set y [expr {$bottom + $row * $pitch}]
         foreach net {tp tn} low [list [expr {$y + 5.1}] [expr {$y - 1.5}]] {
@@ -141,17 +144,15 @@ proc draw_capbank {} {
     # left-edge pins
     foreach {net offset} $offsets {
         set y [dict get $pin_y $net]
-        if {$net in {tp tn}} {
-            set x [expr {[dict get $top_x $net] + 0.4}]
-        } else {
-            set x [expr {[dict get $riser_x $net] + 0.25}]
-            rect metal3 0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
-            via m3contact [dict get $riser_x $net] $y
+        if {$net ni {tp tn}} {
+            set x [dict get $riser_x $net]
+            rect metal3 0 [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
+            via m3contact $x $y
         }
-        pin $net metal3 0 [expr {$y - 0.3}] 1.2 [expr {$y + 0.3}]
-        set ::pin(capbank,$net) [list metal3 0 [expr {$y - 0.3}] 1.2 [expr {$y + 0.3}]]
+        set ::pin(capbank,$net) [list metal3 0 [format %.3f [expr {$y - 0.3}]] 1.2 [format %.3f [expr {$y + 0.3}]]]
+        pin $net {*}$::pin(capbank,$net)
     }
 
-    set ::size(capbank) [list $width $height]
+    set ::size(capbank) [list [format %.3f $width] [format %.3f $height]]
     save capbank
 }
