@@ -125,3 +125,22 @@ step, which a flip-around stage cannot have. Each bank is now fitted through thr
 sampling path, spread over 0.28 V (bank A) and 0.23 V (bank B). The fit residual is 1 to 5 uV, the difference of
 the two banks is within 1.5e-4 of zero over the three corners, and the default reltol agrees with 1e-4 within
 2e-4.
+
+Metal3 too close to a MIM in the capacitor bank
+-----------------------------------------------
+
+The first capacitor bank drew the bottom-plate lines in the channel between columns, reached through metal3
+stubs that ended 0.6 um from the next unit's capm, and ran the bottom-plate buses 0.8 um below the first
+row. Magic's full rules want 1.34 um from a capm to any metal3 that is not its own plate (capm.11), and
+KLayout wants 1.2 um from the grown plate (capm.2b_a). The lines now run under the right edge of each
+plate, where the inner two are reached by a via2 alone and the outer two by stubs that end 2.2 um from the
+next capm, and the buses sit 1.4 um below the first row's capm.
+
+Unequal wiring capacitance on cs and cf
+---------------------------------------
+
+With the bottom-plate lines in the order sp fp sn fn along each column, the extracted bank added 1.77 fF
+per unit to cs+ but 1.65 fF to cf+, and 1.73 and 1.85 fF on the n half, net of the coupling to the other
+half. The ratios were then 0.9531 and 0.9471 instead of 19/20. In the order fp sp sn fn the wiring adds
+1.71 and 1.70 fF per unit on the p half and 1.79 fF on both n capacitors, and the ratios are 0.9503 and
+0.9499, counting 35.04 fF for a unit.
