@@ -25,6 +25,10 @@ proc ota_unit {model w l nf pads x y} {
     getcell $def child 0 0 parent [um $origin_x] [um $origin_y]
 }
 
+proc ota_round {value} {
+    return [expr {round($value * 1000) / 1000.0}]
+}
+
 proc ota_width {l nf} {
     return [expr {$nf * $l + ($nf + 1) * $::ota_pitch}]
 }
@@ -97,6 +101,7 @@ proc ota_wire {units y0 height body top bottom tap} {
             rect metal1 [expr {$x - 0.2}] [expr {min($tap - 0.2, $bar_bottom)}] \
                 [expr {$x + 0.2}] [expr {max($tap + 0.2, $bar_top)}]
             via viali $x $tap
+            lappend ::ota_tie($tap) $x
             continue
         }
         foreach stripe $stripes {
@@ -142,6 +147,31 @@ proc ota_tap {type y} {
     }
 }
 
+# metal2 rail over a tap, strapped wherever its line is free of other metal1
+proc ota_tap_rail {type y} {
+    global ota_width ota_trunk ota_cx ota_tie
+    ota_track [expr {$type eq "n" ? "vdd" : "vss"}] $y
+    set ties {}
+    if {[info exists ota_tie($y)]} {
+        set ties $ota_tie($y)
+    }
+    foreach x $ties {
+        via m2contact $x $y
+    }
+    for {set x 6.0} {$x < 80.0} {set x [expr {$x + 3.0}]} {
+        if {abs($x - $ota_cx) < 4.0} continue
+        set clear 1
+        foreach tie $ties {
+            if {abs($x - $tie) < 1.0} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            stack $x $y locali metal2
+        }
+    }
+}
+
 # a minimum device beside the right channel, its terminals run out on local interconnect
 proc ota_small {model w l x1 y1 left right gate} {
     global ota_trunk ota_pitch
@@ -166,7 +196,7 @@ proc ota_small {model w l x1 y1 left right gate} {
     rect locali [expr {$x_left - 0.085}] [expr {$y - 0.1}] [expr {$x_left + 0.085}] $y1
     rect locali [expr {$x_left - 0.085}] [expr {$y - 0.1}] $end [expr {$y + 0.1}]
     via viali [lindex $ota_trunk($left) end] $y
-    return [expr {$y2 + 1.4}]
+    return [expr {$y2 + 1.35}]
 }
 
 proc draw_ota {} {
@@ -176,9 +206,10 @@ proc draw_ota {} {
     select area
     delete
     array unset ota_trunk
+    array unset ::ota_tie
 
     set ota_width 96.8
-    set height 67.6
+    set height 63.6
     set ota_cx 43.1
     set ota_inner 3.4
 
@@ -206,27 +237,27 @@ proc draw_ota {} {
             set half [expr {$net in {vdd vss} ? 1.0 : 0.3}]
             pin $net metal2 [expr {$x - $half}] [expr {$height - 1.0}] [expr {$x + $half}] $height
             via m2contact $x [expr {$height - 0.55}]
-            set ::pin(ota,$net) [list metal2 [expr {$x - $half}] [expr {$height - 1.0}] \
-                [expr {$x + $half}] $height]
+            set ::pin(ota,$net) [list metal2 [ota_round [expr {$x - $half}]] [ota_round [expr {$height - 1.0}]] \
+                [ota_round [expr {$x + $half}]] $height]
         }
     }
 
     # taps and well
-    set taps {p 0.6 p 15.1 p 29.7 n 31.6 n 44.5 n 65.4}
+    set taps {p 0.6 p 15.1 p 29.7 n 31.6 n 40.5 n 61.4}
     foreach {type y} $taps {
         ota_tap $type $y
     }
-    rect nwell 0 30.7 $ota_width 66.0
+    rect nwell 0 30.7 $ota_width 62.0
 
     set pl {sky130_fd_pr__pfet_01v8 18 3 1 top}
-    set pc {sky130_fd_pr__pfet_01v8 10 1 2 top}
+    set pc {sky130_fd_pr__pfet_01v8 5 1 4 top}
     set ni {sky130_fd_pr__nfet_01v8 10 1 1 top}
     set nt {sky130_fd_pr__nfet_01v8 4 2 1 bottom}
     set nc {sky130_fd_pr__nfet_01v8 10 1 2 top}
     set nb {sky130_fd_pr__nfet_01v8 8 4 1 bottom}
 
     # mirrors and fold sources
-    set y0 45.5
+    set y0 41.5
     set sp [list {*}$pl ibias vdd foldp]
     set sn [list {*}$pl ibias vdd foldn]
     set m [list {*}$pl ibias vdd ibias]
@@ -237,7 +268,7 @@ proc draw_ota {} {
     set units [ota_half left [list $sp $sn $m $tb $r $sn $sp $bnc $dummy] $y0]
     lappend units {*}[ota_half right [list $sn $sp $m $tb $r $sp $sn $dummy $dummy] $y0]
     ota_wire $units $y0 18 {vdd 1.5 foldp 4.0 foldn 6.5 ibias 9.0 vbn 11.5 vbnc 14.0 rfold 16.5} \
-        {ibias 0.95} {} 44.5
+        {ibias 0.95} {} 40.5
 
     # pmos cascodes
     set y0 32.6
@@ -247,11 +278,11 @@ proc draw_ota {} {
     set r4 [list {*}$pc vbpc rfold cmref]
     set units [ota_half left [list $dummy $cp $cp $dummy $r4 $dummy] $y0]
     lappend units {*}[ota_half right [list $dummy $cn $cn $dummy] $y0]
-    ota_wire $units $y0 10 {foldp 1.0 foldn 2.6 outp 4.2 outn 5.8 rfold 7.4 cmref 9.0} \
+    ota_wire $units $y0 5 {foldp 0.5 foldn 1.3 outp 2.1 outn 2.9 rfold 3.7 cmref 4.5} \
         {vbpc 0.95} {} 31.6
 
     # pmos bias and power-down devices
-    set y 33.8
+    set y 32.7
     set y [ota_small sky130_fd_pr__pfet_01v8 1 1 76.0 $y vdd vbpc vbpc]
     set y [ota_small sky130_fd_pr__pfet_01v8 0.42 0.15 76.0 $y vdd vbpc pdb]
     set y [ota_small sky130_fd_pr__pfet_01v8 0.42 0.15 76.0 $y vdd ibias pdb]
@@ -295,6 +326,10 @@ proc draw_ota {} {
     lappend units {*}[ota_half right [list $dummy $kn $kn $dummy $bn $bn $bottom_dummy $r6] $y0]
     ota_wire $units $y0 10 {vss 0.8 botp 2.2 botn 3.6 rbot 5.0 outp 6.4 outn 7.8 cmref 9.2} \
         {vbnc 0.95} {cmfb 0.95 cmref 1.75} 0.6
+
+    foreach {type y} $taps {
+        ota_tap_rail $type $y
+    }
 
     set ::size(ota) [list $ota_width $height]
     select clear
