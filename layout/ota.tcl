@@ -65,27 +65,64 @@ proc ota_half {side units y0} {
     return $placed
 }
 
-proc ota_track {net y} {
-    global ota_width ota_trunk
-    rect metal2 0.3 [expr {$y - 0.25}] [expr {$ota_width - 0.3}] [expr {$y + 0.25}]
+proc ota_track {net y {points {}}} {
+    global ota_trunk ota_landing ota_width
+    set trunks {}
     if {[info exists ota_trunk($net)]} {
-        foreach x $ota_trunk($net) {
-            via m2contact $x $y
-        }
+        set trunks $ota_trunk($net)
+    }
+    set span [concat $points $trunks]
+    rect metal2 [expr {max(0.3, [tcl::mathfunc::min {*}$span] - 0.25)}] [expr {$y - 0.25}] \
+        [expr {min($ota_width - 0.3, [tcl::mathfunc::max {*}$span] + 0.25)}] [expr {$y + 0.25}]
+    foreach x $trunks {
+        via m2contact $x $y
+        lappend ota_landing($net) $y
     }
 }
 
 # wiring of one row: body tracks over the diffusion, gate tracks beside it, dummies tied to a tap
 proc ota_wire {units y0 height body top bottom tap} {
+    set lanes {}
     foreach {net y} $body {
-        ota_track $net [expr {$y0 + $y}]
+        lappend lanes body $net [expr {$y0 + $y}]
     }
     foreach {net y} $top {
-        ota_track $net [expr {$y0 + $height + $y}]
+        lappend lanes top $net [expr {$y0 + $height + $y}]
     }
     foreach {net y} $bottom {
-        ota_track $net [expr {$y0 - $y}]
+        lappend lanes bottom $net [expr {$y0 - $y}]
     }
+
+    foreach {kind net y} $lanes {
+        set points {}
+        foreach unit $units {
+            lassign $unit x1 x2 y1 y2 pads dummy stripes gates
+            if {$dummy} continue
+            if {$kind eq "body"} {
+                foreach stripe $stripes {
+                    lassign $stripe x name
+                    if {$name eq $net} {
+                        via m2contact $x $y
+                        lappend points $x
+                    }
+                }
+            } elseif {$kind eq $pads} {
+                foreach gate $gates {
+                    lassign $gate x name
+                    if {$name ne $net} continue
+                    if {$kind eq "top"} {
+                        rect metal1 [expr {$x - 0.19}] [expr {$y2 + 0.205}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+                    } else {
+                        rect metal1 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y1 - 0.205}]
+                    }
+                    via m2contact $x $y
+                    lappend points $x
+                }
+            }
+        }
+        ota_track $net $y $points
+    }
+
     foreach unit $units {
         lassign $unit x1 x2 y1 y2 pads dummy stripes gates
         if {$dummy} {
@@ -102,35 +139,10 @@ proc ota_wire {units y0 height body top bottom tap} {
                 [expr {$x + 0.2}] [expr {max($tap + 0.2, $bar_top)}]
             via viali $x $tap
             lappend ::ota_tie($tap) $x
-            continue
-        }
-        foreach stripe $stripes {
-            lassign $stripe x net
-            if {$y2 < $y0 + $height} {
+        } elseif {$y2 < $y0 + $height} {
+            foreach stripe $stripes {
+                set x [lindex $stripe 0]
                 rect metal1 [expr {$x - 0.115}] $y2 [expr {$x + 0.115}] [expr {$y0 + $height}]
-            }
-            foreach {track y} $body {
-                if {$track eq $net} {
-                    via m2contact $x [expr {$y0 + $y}]
-                }
-            }
-        }
-        foreach gate $gates {
-            lassign $gate x net
-            if {$pads eq "top"} {
-                foreach {track y} $top {
-                    if {$track ne $net} continue
-                    set y [expr {$y0 + $height + $y}]
-                    rect metal1 [expr {$x - 0.19}] [expr {$y2 + 0.205}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-                    via m2contact $x $y
-                }
-            } else {
-                foreach {track y} $bottom {
-                    if {$track ne $net} continue
-                    set y [expr {$y0 - $y}]
-                    rect metal1 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y1 - 0.205}]
-                    via m2contact $x $y
-                }
             }
         }
     }
@@ -145,6 +157,7 @@ proc ota_tap {type y} {
     foreach x $ota_trunk($rail) {
         via viali $x $y
     }
+    lappend ::ota_landing($rail) $y
 }
 
 # metal2 rail over a tap, strapped wherever its line is free of other metal1
@@ -174,7 +187,7 @@ proc ota_tap_rail {type y} {
 
 # a minimum device beside the right channel, its terminals run out on local interconnect
 proc ota_small {model w l x1 y1 left right gate} {
-    global ota_trunk ota_pitch
+    global ota_trunk ota_pitch ota_landing
     ota_unit $model $w $l 1 top $x1 $y1
     set y2 [expr {$y1 + $w}]
     set x_left [expr {$x1 + $ota_pitch / 2.0}]
@@ -185,27 +198,31 @@ proc ota_small {model w l x1 y1 left right gate} {
     set end [expr {[lindex $ota_trunk($gate) end] + 0.2}]
     rect locali $x_gate [expr {$y2 + 0.235}] $end [expr {$y2 + 0.405}]
     via viali [lindex $ota_trunk($gate) end] [expr {$y2 + 0.32}]
+    lappend ota_landing($gate) [expr {$y2 + 0.32}]
 
     set y [expr {($y1 + $y2) / 2.0}]
     set end [expr {[lindex $ota_trunk($right) end] + 0.2}]
     rect locali $x_right [expr {$y - 0.1}] $end [expr {$y + 0.1}]
     via viali [lindex $ota_trunk($right) end] $y
+    lappend ota_landing($right) $y
 
     set y [expr {$y1 - 0.5}]
     set end [expr {[lindex $ota_trunk($left) end] + 0.2}]
     rect locali [expr {$x_left - 0.085}] [expr {$y - 0.1}] [expr {$x_left + 0.085}] $y1
     rect locali [expr {$x_left - 0.085}] [expr {$y - 0.1}] $end [expr {$y + 0.1}]
     via viali [lindex $ota_trunk($left) end] $y
+    lappend ota_landing($left) $y
     return [expr {$y2 + 1.35}]
 }
 
 proc draw_ota {} {
-    global ota_cx ota_inner ota_width ota_trunk
+    global ota_cx ota_inner ota_width ota_trunk ota_landing
     load ota
     box values -1000000 -1000000 1000000 1000000
     select area
     delete
     array unset ota_trunk
+    array unset ota_landing
     array unset ::ota_tie
 
     set ota_width 96.8
@@ -224,19 +241,13 @@ proc draw_ota {} {
     foreach {net offset} {outp -2.7 foldp -1.8 inp -0.9 inn 0.9 foldn 1.8 outn 2.7} {
         lappend ota_trunk($net) [expr {$ota_cx + $offset}]
     }
-    foreach net [array names ota_trunk] {
-        foreach x $ota_trunk($net) {
-            set half [expr {$net in {vdd vss} ? 0.5 : 0.2}]
-            rect metal1 [expr {$x - $half}] 0.3 [expr {$x + $half}] [expr {$height - 0.3}]
-        }
-    }
-
     # pins
     foreach net {vdd vss outp inp inn outn cmref cmfb ibias pd} {
         foreach x $ota_trunk($net) {
             set half [expr {$net in {vdd vss} ? 1.0 : 0.3}]
             pin $net metal2 [expr {$x - $half}] [expr {$height - 1.0}] [expr {$x + $half}] $height
             via m2contact $x [expr {$height - 0.55}]
+            lappend ota_landing($net) [expr {$height - 0.55}]
             set ::pin(ota,$net) [list metal2 [ota_round [expr {$x - $half}]] [ota_round [expr {$height - 1.0}]] \
                 [ota_round [expr {$x + $half}]] $height]
         }
@@ -267,7 +278,7 @@ proc draw_ota {} {
     set dummy [list {*}$pl vdd vdd vdd]
     set units [ota_half left [list $sp $sn $m $tb $r $sn $sp $bnc $dummy] $y0]
     lappend units {*}[ota_half right [list $sn $sp $m $tb $r $sp $sn $dummy $dummy] $y0]
-    ota_wire $units $y0 18 {vdd 1.5 foldp 4.0 foldn 6.5 ibias 9.0 vbn 11.5 vbnc 14.0 rfold 16.5} \
+    ota_wire $units $y0 18 {ibias 1.5 vbn 4.0 foldp 6.5 vdd 9.0 foldn 11.5 vbnc 14.0 rfold 16.5} \
         {ibias 0.95} {} 40.5
 
     # pmos cascodes
@@ -278,7 +289,7 @@ proc draw_ota {} {
     set r4 [list {*}$pc vbpc rfold cmref]
     set units [ota_half left [list $dummy $cp $cp $dummy $r4 $dummy] $y0]
     lappend units {*}[ota_half right [list $dummy $cn $cn $dummy] $y0]
-    ota_wire $units $y0 5 {foldp 0.5 foldn 1.3 outp 2.1 outn 2.9 rfold 3.7 cmref 4.5} \
+    ota_wire $units $y0 5 {foldp 0.6 foldn 0.6 outp 1.9 outn 1.9 rfold 3.2 cmref 4.4} \
         {vbpc 0.95} {} 31.6
 
     # pmos bias and power-down devices
@@ -300,7 +311,7 @@ proc draw_ota {} {
     set tail_dummy [list {*}$nt vss vss vss]
     set units [ota_half left [list $dummy $in $ip $ip $in $dummy $tail $diode $tail $bpc $tail_dummy] $y0]
     lappend units {*}[ota_half right [list $dummy $ip $in $in $ip $dummy $tail $diode $tail $r3 $tail_dummy] $y0]
-    ota_wire $units $y0 10 {tail 0.8 foldp 2.2 foldn 3.6 vss 5.0 vbn 6.4 vbpc 7.8 rfold 9.2} \
+    ota_wire $units $y0 10 {vss 0.8 foldp 2.2 tail 3.6 foldn 5.0 vbn 6.4 vbpc 7.8 rfold 9.2} \
         {inp 0.95 inn 1.75} {vbn 0.95} 15.1
 
     # nmos bias and power-down devices
@@ -324,11 +335,21 @@ proc draw_ota {} {
     set r6 [list sky130_fd_pr__nfet_01v8 6.3 4 1 bottom cmref vss rbot]
     set units [ota_half left [list $dummy $kp $kp $dummy $bp $bp $bottom_dummy $r5] $y0]
     lappend units {*}[ota_half right [list $dummy $kn $kn $dummy $bn $bn $bottom_dummy $r6] $y0]
-    ota_wire $units $y0 10 {vss 0.8 botp 2.2 botn 3.6 rbot 5.0 outp 6.4 outn 7.8 cmref 9.2} \
+    ota_wire $units $y0 10 {vss 0.8 botp 2.4 botn 2.4 rbot 4.2 outp 6.0 outn 6.0 cmref 8.0} \
         {vbnc 0.95} {cmfb 0.95 cmref 1.75} 0.6
 
     foreach {type y} $taps {
         ota_tap_rail $type $y
+    }
+
+    # trunks, cut to the span of their landings
+    foreach net [array names ota_trunk] {
+        set low [expr {[tcl::mathfunc::min {*}$ota_landing($net)] - 0.3}]
+        set high [expr {[tcl::mathfunc::max {*}$ota_landing($net)] + 0.3}]
+        set half [expr {$net in {vdd vss} ? 0.5 : 0.2}]
+        foreach x $ota_trunk($net) {
+            rect metal1 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        }
     }
 
     set ::size(ota) [list $ota_width $height]
