@@ -171,7 +171,7 @@ proc ota_tap_rail {type y} {
     foreach x $ties {
         via m2contact $x $y
     }
-    for {set x 6.0} {$x < 80.0} {set x [expr {$x + 3.0}]} {
+    for {set x 1.0} {$x < 76.5} {set x [expr {$x + 3.0}]} {
         if {abs($x - $ota_cx) < 4.0} continue
         set clear 1
         foreach tie $ties {
@@ -225,16 +225,15 @@ proc draw_ota {} {
     array unset ota_landing
     array unset ::ota_tie
 
-    set ota_width 96.8
+    set ota_width 92.1
     set height 63.6
-    set ota_cx 43.1
+    set ota_cx 38.7
     set ota_inner 3.4
 
     # channels
     foreach {net x} {
-        vdd 1.0 vss 3.4
-        rfold 82.2 vbn 83.0 vbnc 83.8 vbpc 84.6 pdb 85.4 cmref 86.4 cmfb 88.0 ibias 89.6 pd 91.2
-        vss 93.0 vdd 95.4
+        vss 78.3 vdd 80.7 rfold 82.5 vbn 83.3 vbnc 84.1 vbpc 84.9 pdb 85.7
+        cmref 86.7 cmfb 88.3 ibias 89.9 pd 91.5
     } {
         lappend ota_trunk($net) $x
     }
@@ -294,10 +293,10 @@ proc draw_ota {} {
 
     # pmos bias and power-down devices
     set y 32.7
-    set y [ota_small sky130_fd_pr__pfet_01v8 1 1 76.0 $y vdd vbpc vbpc]
-    set y [ota_small sky130_fd_pr__pfet_01v8 0.42 0.15 76.0 $y vdd vbpc pdb]
-    set y [ota_small sky130_fd_pr__pfet_01v8 0.42 0.15 76.0 $y vdd ibias pdb]
-    set y [ota_small sky130_fd_pr__pfet_01v8_hvt 0.84 0.15 76.0 $y vdd pdb pd]
+    set y [ota_small sky130_fd_pr__pfet_01v8 1 1 70.0 $y vdd vbpc vbpc]
+    set y [ota_small sky130_fd_pr__pfet_01v8 0.42 0.15 70.0 $y vdd vbpc pdb]
+    set y [ota_small sky130_fd_pr__pfet_01v8 0.42 0.15 70.0 $y vdd ibias pdb]
+    set y [ota_small sky130_fd_pr__pfet_01v8_hvt 0.84 0.15 70.0 $y vdd pdb pd]
 
     # input pair and tail
     set y0 17.0
@@ -316,12 +315,12 @@ proc draw_ota {} {
 
     # nmos bias and power-down devices
     set y 17.6
-    set y [ota_small sky130_fd_pr__nfet_01v8 0.42 0.15 76.0 $y vss pdb pd]
-    set y [ota_small sky130_fd_pr__nfet_01v8 0.42 0.15 76.0 $y vss vbn pd]
-    set y [ota_small sky130_fd_pr__nfet_01v8 0.42 0.15 76.0 $y vss vbnc pd]
-    set y [ota_small sky130_fd_pr__nfet_01v8 0.42 0.15 76.0 $y vss cmref pd]
-    set y [ota_small sky130_fd_pr__nfet_01v8 0.42 0.15 76.0 $y vss cmfb pd]
-    set y [ota_small sky130_fd_pr__nfet_01v8 1 2 76.0 $y vss vbnc vbnc]
+    set y [ota_small sky130_fd_pr__nfet_01v8 0.42 0.15 70.0 $y vss pdb pd]
+    set y [ota_small sky130_fd_pr__nfet_01v8 0.42 0.15 70.0 $y vss vbn pd]
+    set y [ota_small sky130_fd_pr__nfet_01v8 0.42 0.15 70.0 $y vss vbnc pd]
+    set y [ota_small sky130_fd_pr__nfet_01v8 0.42 0.15 70.0 $y vss cmref pd]
+    set y [ota_small sky130_fd_pr__nfet_01v8 0.42 0.15 70.0 $y vss cmfb pd]
+    set y [ota_small sky130_fd_pr__nfet_01v8 1 2 70.0 $y vss vbnc vbnc]
 
     # nmos cascodes and bottom sources
     set y0 3.2
