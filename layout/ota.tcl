@@ -341,7 +341,8 @@ proc draw_ota {} {
         ota_tap_rail $type $y
     }
 
-    # trunks, cut to the span of their landings
+    # trunks, cut to the span of their landings; vss runs to the bottom edge to fix the cell origin
+    lappend ota_landing(vss) 0.3
     foreach net [array names ota_trunk] {
         set low [expr {[tcl::mathfunc::min {*}$ota_landing($net)] - 0.3}]
         set high [expr {[tcl::mathfunc::max {*}$ota_landing($net)] + 0.3}]
