@@ -2,6 +2,8 @@ set ota_gap 0.3
 set ota_pitch 0.29
 
 # a kit device placed with the lower left corner of its diffusion at x y
+# The generator centres its cell on the gate and pads, not on the diffusion, so the diffusion box is read
+# once from each generated cell and the instance is placed by its origin.
 proc ota_unit {model w l nf pads x y} {
     global ota_def
     set key [list $model $w $l $nf $pads]
@@ -33,7 +35,8 @@ proc ota_width {l nf} {
     return [expr {$nf * $l + ($nf + 1) * $::ota_pitch}]
 }
 
-# one half of a row, placed outwards from the axis; the outer stripe of every unit takes net a
+# one half of a row, placed outwards from the axis
+# Stripes alternate between nets a and b counting from the outer edge, so a single finger has a outside.
 proc ota_half {side units y0} {
     global ota_cx ota_inner ota_gap ota_pitch
     set placed {}
@@ -80,7 +83,8 @@ proc ota_track {net y {points {}}} {
     }
 }
 
-# wiring of one row: body tracks over the diffusion, gate tracks beside it, dummies tied to a tap
+# Gate pads of the generator lie 0.205 to 0.435 um beyond the diffusion edge. Stripes of a short device
+# are extended across the row only on the side away from its pads.
 proc ota_wire {units y0 height body top bottom tap} {
     set lanes {}
     foreach {net y} $body {
@@ -171,7 +175,8 @@ proc ota_tap_rail {type y} {
     foreach x $ties {
         via m2contact $x $y
     }
-    for {set x 1.0} {$x < 76.5} {set x [expr {$x + 3.0}]} {
+    set end [expr {[lindex $ota_trunk(vss) 0] - 1.8}]
+    for {set x 1.0} {$x < $end} {set x [expr {$x + 3.0}]} {
         if {abs($x - $ota_cx) < 4.0} continue
         set clear 1
         foreach tie $ties {
@@ -185,7 +190,7 @@ proc ota_tap_rail {type y} {
     }
 }
 
-# a minimum device beside the right channel, its terminals run out on local interconnect
+# a small device beside the right channel, wired to its trunks in local interconnect
 proc ota_small {model w l x1 y1 left right gate} {
     global ota_trunk ota_pitch ota_landing
     ota_unit $model $w $l 1 top $x1 $y1
@@ -240,6 +245,7 @@ proc draw_ota {} {
     foreach {net offset} {outp -2.7 foldp -1.8 inp -0.9 inn 0.9 foldn 1.8 outn 2.7} {
         lappend ota_trunk($net) [expr {$ota_cx + $offset}]
     }
+
     # pins
     foreach net {vdd vss outp inp inn outn cmref cmfb ibias pd} {
         foreach x $ota_trunk($net) {
@@ -341,7 +347,9 @@ proc draw_ota {} {
         ota_tap_rail $type $y
     }
 
-    # trunks, cut to the span of their landings; vss runs to the bottom edge to fix the cell origin
+    # trunks
+    # The vss trunk is run down to the bottom edge to keep the cell origin at 0 0, because the lowest tap
+    # implant ends 0.225 um above it.
     lappend ota_landing(vss) 0.3
     foreach net [array names ota_trunk] {
         set low [expr {[tcl::mathfunc::min {*}$ota_landing($net)] - 0.3}]
