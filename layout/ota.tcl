@@ -1,5 +1,5 @@
-set ota_gap 0.3
-set ota_pitch 0.29
+set ::ota_gap 0.3
+set ::ota_pitch 0.29
 
 # a kit device placed with the lower left corner of its diffusion at x y
 # The generator centres its cell on the gate and pads, not on the diffusion, so the diffusion box is read
@@ -10,7 +10,7 @@ proc ota_unit {model w l nf pads x y} {
     if {![info exists ota_def($key)]} {
         box 0 0 0 0
         magic::gencell sky130::$model ota_probe w $w l $l nf $nf guard 0 \
-            topc [expr {$pads eq "top"}] botc [expr {$pads eq "bottom"}]
+            topc [expr {$pads in {top both}}] botc [expr {$pads in {bottom both}}]
         select cell ota_probe
         set def [instance list celldef]
         delete
@@ -110,7 +110,7 @@ proc ota_wire {units y0 height body top bottom tap} {
                         lappend points $x
                     }
                 }
-            } elseif {$kind eq $pads} {
+            } elseif {$pads in [list $kind both]} {
                 foreach gate $gates {
                     lassign $gate x name
                     if {$name ne $net} continue
@@ -231,7 +231,7 @@ proc draw_ota {} {
     array unset ::ota_tie
 
     set ota_width 92.1
-    set height 63.6
+    set height 65.35
     set ota_cx 38.7
     set ota_inner 3.4
 
@@ -259,21 +259,21 @@ proc draw_ota {} {
     }
 
     # taps and well
-    set taps {p 0.6 p 15.1 p 29.7 n 31.6 n 40.5 n 61.4}
+    set taps {p 0.6 p 15.1 p 31.45 n 33.35 n 42.25 n 63.15}
     foreach {type y} $taps {
         ota_tap $type $y
     }
-    rect nwell 0 30.7 $ota_width 62.0
+    rect nwell 0 32.45 $ota_width 63.75
 
     set pl {sky130_fd_pr__pfet_01v8 18 3 1 top}
     set pc {sky130_fd_pr__pfet_01v8 5 1 4 top}
-    set ni {sky130_fd_pr__nfet_01v8 10 1 1 top}
+    set ni {sky130_fd_pr__nfet_01v8 10 1 1 both}
     set nt {sky130_fd_pr__nfet_01v8 4 2 1 bottom}
     set nc {sky130_fd_pr__nfet_01v8 10 1 2 top}
     set nb {sky130_fd_pr__nfet_01v8 8 4 1 bottom}
 
     # mirrors and fold sources
-    set y0 41.5
+    set y0 43.25
     set sp [list {*}$pl ibias vdd foldp]
     set sn [list {*}$pl ibias vdd foldn]
     set m [list {*}$pl ibias vdd ibias]
@@ -284,10 +284,10 @@ proc draw_ota {} {
     set units [ota_half left [list $sp $sn $m $tb $r $sn $sp $bnc $dummy] $y0]
     lappend units {*}[ota_half right [list $sn $sp $m $tb $r $sp $sn $dummy $dummy] $y0]
     ota_wire $units $y0 18 {ibias 1.5 vbn 4.0 foldp 6.5 vdd 9.0 foldn 11.5 vbnc 14.0 rfold 16.5} \
-        {ibias 0.95} {} 40.5
+        {ibias 0.95} {} 42.25
 
     # pmos cascodes
-    set y0 32.6
+    set y0 34.35
     set dummy [list {*}$pc vdd vdd vdd]
     set cp [list {*}$pc vbpc foldp outp]
     set cn [list {*}$pc vbpc foldn outn]
@@ -295,17 +295,17 @@ proc draw_ota {} {
     set units [ota_half left [list $dummy $cp $cp $dummy $r4 $dummy] $y0]
     lappend units {*}[ota_half right [list $dummy $cn $cn $dummy] $y0]
     ota_wire $units $y0 5 {foldp 0.6 foldn 0.6 outp 1.9 outn 1.9 rfold 3.2 cmref 4.4} \
-        {vbpc 0.95} {} 31.6
+        {vbpc 0.95} {} 33.35
 
     # pmos bias and power-down devices
-    set y 32.7
+    set y 34.45
     set y [ota_small sky130_fd_pr__pfet_01v8 1 1 70.0 $y vdd vbpc vbpc]
     set y [ota_small sky130_fd_pr__pfet_01v8 0.42 0.15 70.0 $y vdd vbpc pdb]
     set y [ota_small sky130_fd_pr__pfet_01v8 0.42 0.15 70.0 $y vdd ibias pdb]
     set y [ota_small sky130_fd_pr__pfet_01v8_hvt 0.84 0.15 70.0 $y vdd pdb pd]
 
     # input pair and tail
-    set y0 17.0
+    set y0 18.75
     set dummy [list {*}$ni vss vss vss]
     set ip [list {*}$ni inp tail foldn]
     set in [list {*}$ni inn tail foldp]
@@ -317,7 +317,8 @@ proc draw_ota {} {
     set units [ota_half left [list $dummy $in $ip $ip $in $dummy $tail $diode $tail $bpc $tail_dummy] $y0]
     lappend units {*}[ota_half right [list $dummy $ip $in $in $ip $dummy $tail $diode $tail $r3 $tail_dummy] $y0]
     ota_wire $units $y0 10 {vss 0.8 foldp 2.2 tail 3.6 foldn 5.0 vbn 6.4 vbpc 7.8 rfold 9.2} \
-        {inp 0.95 inn 1.75} {vbn 0.95} 15.1
+        {inp 0.95} {inn 0.95 vbn 2.7} 15.1
+    lappend ota_landing(inp) [expr {$y0 - 0.95}]
 
     # nmos bias and power-down devices
     set y 17.6
