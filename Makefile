@@ -3,12 +3,15 @@ CROSSINGS := benches/crossings.toml
 CORNER ?= tt_1v80_27C
 EDGE_CORNERS := tt_1v80_27C ss_1v62_m40C ff_1v98_85C
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSING_CORNERS := ss_1v62_85C ff_1v62_85C ff_1v98_m40C ss_1v62_m40C_rclow ff_1v98_85C_rchigh
 CROSSING_BENCHES := offset startup loop edges
 
-.PHONY: all rtl netlists decks test convert signoff sim crossings edges clean
+.PHONY: all rtl netlists decks layout layout-png test convert signoff sim crossings edges clean
 
-all: rtl netlists decks
+all: rtl netlists decks layout
 
 rtl: build/rtl/cosim.vvp
 
@@ -26,6 +29,20 @@ decks: benches/gain.sp benches/settle.sp
 
 benches/gain.sp benches/settle.sp: benches/schedule.py
 	$(PYTHON) benches/schedule.py
+
+# magic exits zero after a script error, so the gds is removed first and must be there afterwards
+layout: build/gds/mdac.gds
+
+build/gds/mdac.gds: layout/mdac.tcl layout/draw.tcl layout/capbank.tcl layout/ota.tcl layout/switches.tcl layout/cmfb.tcl spice/capbank.spice
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac.tcl > build/gds/layout.log 2>&1 < /dev/null
+	@if grep -q "^Error\|invalid command\|can't read" build/gds/layout.log || [ ! -s $@ ]; then \
+	    tail -20 build/gds/layout.log; echo "layout: magic failed, see build/gds/layout.log"; rm -f $@; exit 1; fi
+
+# picture of the drawn stage for the datasheet
+layout-png: layout
+	$(KLAYOUT_PYTHON) doc/layout_png.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,7 @@
 mdac loop gain in amplify, differential and common mode, each bank at mid-scale and at both residue extremes
+.include ../spice/mdac.spice
+.include ../spice/bias.spice
+.include ../spice/comparator.spice
 
 * supply and references
 vdd vdd 0 {vdd}

@@ -144,3 +144,43 @@ per unit to cs+ but 1.65 fF to cf+, and 1.73 and 1.85 fF on the n half, net of t
 half. The ratios were then 0.9531 and 0.9471 instead of 19/20. In the order fp sp sn fn the wiring adds
 1.71 and 1.70 fF per unit on the p half and 1.79 fF on both n capacitors, and the ratios are 0.9503 and
 0.9499, counting 35.04 fF for a unit.
+
+Stale cells read back by a second layout run
+--------------------------------------------
+
+Magic's ``load`` reads a cell saved by an earlier run from the working folder. A second ``make layout`` read
+the saved switch cells back in, and the array came out empty because its generator subcells had never been
+saved. ``layout/mdac.tcl`` now deletes every ``.mag`` file in ``build/gds`` before it draws.
+
+Summing node beside the residue in the wiring channel
+-----------------------------------------------------
+
+The first channel put the ``xinn`` track next to the ``fbp`` track for the whole width of the amplifier, which
+extracted as 25 fF between them. That capacitor feeds the output back to the summing node without having held
+any sampled charge, so with a schematic common-mode feedback in place of its drawn cell both bank gains fell
+from 1.9494 to about 1.917, and the DAC step exceeded the gain by 0.015 (``dac_margin``). The summing-node
+tracks now lie between the ``vrefp`` and ``vcm`` tracks, away from the residue, and the coupling fell to 1.5 fF.
+
+Metal3 landing under its minimum area in the common-mode feedback
+-----------------------------------------------------------------
+
+The via2 and via3 landings between the two capacitor columns of ``cmfb`` first had only the vias' own metal3
+(0.44 um by 0.44 um), under the 0.24 um² minimum (KLayout m3.6, Magic met3.6). The landing is now 0.44 um by
+0.6 um, because it can't grow sideways within 1.34 um of the capacitor plates.
+
+Side-pin vias beside track vias in the switch cell
+--------------------------------------------------
+
+Where a side-pin via stack of ``bank_switches`` landed 0.43 um from a via of the same net on a track, the gap
+between the two metal pads broke the metal1 and metal2 spacing rules. A filler as wide as the via pads
+(0.38 um in metal1, 0.40 um in metal2) now closes the gap; a narrower one left 0.005 um slivers.
+
+Amplifier supply trunks in the centre channel
+---------------------------------------------
+
+The first amplifier drawing kept the centre-channel offsets and the absolute trunk positions in one list, and
+the selection of offsets also caught the vdd and vss trunks, so both landed in the centre channel and every
+port shorted to the substrate net. The offsets now have their own list. Two more DRC failures of the same
+drawing were fixed on the way: dummies covered by solid metal1 counted as wide metal and needed more clearance
+(they are now tied by a bar over their pads), and a lone 0.15 um gate contact had less than the 0.083 um² of
+metal1 that m1.6 asks for (a small patch enlarges it).

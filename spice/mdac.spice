@@ -92,21 +92,4 @@ xb_clrf_p bfp vcm b_clr b_clr_b vdd vss tgate_clear
 xb_clrs_n bsn vcm b_clr b_clr_b vdd vss tgate_clear
 xb_clrf_n bfn vcm b_clr b_clr_b vdd vss tgate_clear
 
-* estimated wire loads until the layout is extracted
-cw_xinp xinp vss 10f
-cw_xinn xinn vss 10f
-cw_fbp fbp vss 40f
-cw_fbn fbn vss 40f
-cw_atp atp vss 15f
-cw_atn atn vss 15f
-cw_btp btp vss 15f
-cw_btn btn vss 15f
-cw_asp asp vss 25f
-cw_asn asn vss 25f
-cw_bsp bsp vss 25f
-cw_bsn bsn vss 25f
-cw_afp afp vss 25f
-cw_afn afn vss 25f
-cw_bfp bfp vss 25f
-cw_bfn bfn vss 25f
 .ends mdac

@@ -1,0 +1,115 @@
+Layout of the multiplying stage
+===============================
+
+The multiplying stage (``mdac``) is drawn by ``layout/mdac.tcl``, run by ``make layout``, from the kit's Magic
+device generators. Every device is a generator cell and every wire is a rectangle written in the scripts. The
+GDS is built in ``build/gds`` and never committed.
+
+.. image:: mdac_layout.png
+   :width: 100%
+
+Floorplan
+---------
+
+The cells stand in one row with their top edges aligned, under a wiring channel of horizontal metal3 tracks.
+From left to right they are bank A's capacitor array and switches, the input switches, the amplifier reset
+switches, the amplifier, the common-mode feedback, an empty site, and bank B's switches and array. Bank A is
+the mirror image of bank B: both use the same array cell and the same switch cell, and bank A's instances are
+flipped. The empty site mirrors the input switches, and bank B's bottom-plate tracks run into it as far as bank
+A's run to the input switches, so both banks carry the same plate wiring.
+
+Each cell brings its pins to its top edge in metal2. A metal2 riser runs from each pin straight up to the track
+of its net, where a via2 joins them. Nets of bank A and bank B share a track, one on each side of the
+amplifier. The array and its switches face each other with seven pins at equal heights (tp, tn, sp, sn, fp,
+fn and vss), joined by straight metal3 wires that carry the plate net labels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Cells
+   * - ``layout/draw.tcl``
+     - drawing primitives: rectangles, vias, stacks, pins, generator devices
+   * - ``layout/capbank.tcl``
+     - ``capbank``, 120 MIM units of 4 um by 4 um at a 9 um pitch
+   * - ``layout/switches.tcl``
+     - ``bank_switches``, ``reset_switches``, ``input_switches``
+   * - ``layout/ota.tcl``
+     - ``ota``
+   * - ``layout/cmfb.tcl``
+     - ``cmfb``
+   * - ``layout/mdac.tcl``
+     - ``mdac``, the row and the channel
+
+Capacitor array
+---------------
+
+The array cell places each unit at the row and column that ``spice/capbank.py`` gives, reading the order from
+``spice/capbank.spice`` as it runs, so the drawing and the netlist never disagree. The outer ring of units is
+dummies with both plates on vss. The top plate, which has the smaller parasitic capacitance, is the summing
+node, and its wiring faces the amplifier. Every active row has a metal4 tp line above it and a tn line below it,
+and the two nets have wires of equal length. Each bottom plate drops through a via2 to one of four metal2
+lines that run up the right side of every active column, in the order fp, sp, sn, fn. In that order the wiring
+adds the same capacitance per unit to the sampling and feedback capacitors, within 1 % on both halves, so the
+19:20 ratio holds.
+
+Matching between the banks
+--------------------------
+
+The plan allows a difference of 0.001 between the two bank gains. The table compares the wiring capacitance of
+each bank's plate nets in the extracted stage (Magic, C only, ``signoff extract signoff/mdac.toml mdac``). The
+top plates and their coupling to the bottom plates are equal, because the banks share their cells and are
+mirrored. The bottom plates of bank A also carry the input switches' wiring, which bank B does not have. That
+capacitance is driven by the references or the residue and does not enter the gain.
+
+.. bank caps: written by doc/bank_caps.py from the extracted stage; do not edit by hand
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Bank a (fF)
+     - Bank b (fF)
+     - Difference (fF)
+   * - tp, to every net
+     - 198.831
+     - 198.831
+     - +0.000
+   * - tn, to every net
+     - 197.628
+     - 197.628
+     - -0.000
+   * - sp, to every net
+     - 330.918
+     - 323.042
+     - +7.876
+   * - sn, to every net
+     - 331.075
+     - 324.131
+     - +6.944
+   * - fp, to every net
+     - 302.390
+     - 293.281
+     - +9.108
+   * - fn, to every net
+     - 286.070
+     - 277.710
+     - +8.360
+   * - tp to sp
+     - 39.518
+     - 39.518
+     - +0.000
+   * - tp to fp
+     - 42.270
+     - 42.270
+     - +0.000
+   * - tn to sn
+     - 40.263
+     - 40.263
+     - +0.000
+   * - tn to fn
+     - 43.439
+     - 43.439
+     - +0.000
+
+.. end of bank caps
