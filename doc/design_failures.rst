@@ -184,3 +184,13 @@ port shorted to the substrate net. The offsets now have their own list. Two more
 drawing were fixed on the way: dummies covered by solid metal1 counted as wide metal and needed more clearance
 (they are now tied by a bar over their pads), and a lone 0.15 um gate contact had less than the 0.083 um² of
 metal1 that m1.6 asks for (a small patch enlarges it).
+
+Top plates beside the amplifier inputs in the switch cell
+---------------------------------------------------------
+
+In ``bank_switches`` the ``xinp`` and ``xinn`` tracks ran in the channel of the amplify row next to the ``tp``
+and ``tn`` tracks, and their strips rose beside the top-plate strips, which extracted as 1.1 fF to 2.3 fF per pair
+and cost bank B 0.003 of residue gain, because the output short of the amplifier reset kicks the inputs while a
+top plate floats. The input nets are now tied by metal2 over the amplify switches just above their gate tracks,
+so their strips end inside the device row and the coupling fell to 0.78 fF and 0.86 fF for the pairs that share
+a switch and 0.11 fF or less for the others.

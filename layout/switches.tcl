@@ -87,6 +87,13 @@ proc switches_draw {cell left right rows sides} {
         set gate_y [dict create [dict get $row en] [expr {$y0 + 0.675}] $enb [expr {$y0 + 1.275}]]
         set device_top $y0
         set channel_nets {vss vdd}
+        # a row's low nets are tied by metal2 over its devices, just above the gate tracks, so their strips stop
+        # there instead of running beside the other terminal's strip up to the channel
+        set channel_y {}
+        foreach net [expr {[dict exists $row low] ? [dict get $row low] : {}}] {
+            dict set channel_y $net [expr {$y0 + 2.0 + [dict size $channel_y] * $pitch}]
+            lappend channel_nets $net
+        }
         foreach item $items {
             if {[lindex $item 0] eq "gap"} {
                 continue
@@ -101,9 +108,11 @@ proc switches_draw {cell left right rows sides} {
                 }
             }
         }
-        set channel_y {}
         set track_y [expr {$device_top + 0.4}]
         foreach net $channel_nets {
+            if {[dict exists $channel_y $net]} {
+                continue
+            }
             dict set channel_y $net $track_y
             set track_y [expr {$track_y + $pitch}]
         }
@@ -303,7 +312,7 @@ set switches_drivers {
     inv_amp   {0.42 1 0.84}
 }
 
-proc switches_row {en enb driver gates} {
+proc switches_row {en enb driver gates {low {}}} {
     set items {}
     if {$driver ne ""} {
         set items [switches_driver inv_$enb $driver $en $enb]
@@ -312,7 +321,7 @@ proc switches_row {en enb driver gates} {
         lassign $gate name variant a b
         lappend items {*}[switches_gate $name $variant $en $enb $a $b]
     }
-    return [dict create en $en enb $enb items $items]
+    return [dict create en $en enb $enb items $items low $low]
 }
 
 proc draw_bank_switches {} {
@@ -322,7 +331,7 @@ proc draw_bank_switches {} {
         [switches_row dacn dacn_b inv {{dacn_p dac sp vrefn} {dacn_n dac sn vrefp}}] \
         [switches_row dacp dacp_b inv {{dacp_p dac sp vrefp} {dacp_n dac sn vrefn}}] \
         [switches_row sout sout_b inv {{sout_p sample sp fbp} {sout_n sample sn fbn}}] \
-        [switches_row amp amp_b inv_amp {{amp_p amp tp xinn} {amp_n amp tn xinp}}] \
+        [switches_row amp amp_b inv_amp {{amp_p amp tp xinn} {amp_n amp tn xinp}} {xinn xinp}] \
         [switches_row top top_b inv {{top_p top tp vrefp} {top_n top tn vrefp}}]]
     set left {}
     foreach net {vdd top amp sout fout dacp dacn clr vrefp vrefn vcm xinp xinn fbp fbn} {
