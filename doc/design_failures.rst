@@ -194,3 +194,16 @@ and cost bank B 0.003 of residue gain, because the output short of the amplifier
 top plate floats. The input nets are now tied by metal2 over the amplify switches just above their gate tracks,
 so their strips end inside the device row and the coupling fell to 0.78 fF and 0.86 fF for the pairs that share
 a switch and 0.11 fF or less for the others.
+
+Bank B's gain lowered by the amplifier reset
+--------------------------------------------
+
+On the first extracted stage bank B read a gain 0.0029 below bank A's, with its DAC step 0.003 above its gain
+less one, while the top-plate and plate-net capacitances of the two banks were equal. Taking the six wiring
+capacitors between the amplifier inputs and the four top plates out of the netlist brought the two gains within
+0.0003. Bank B samples the residue, and its top plate floats from the sampling instant until it amplifies,
+while the output short of the amplifier reset kicks the inputs by an amount that follows the residue. Those
+capacitors, about 2 fF a plate in the amplify row of ``bank_switches``, carried the kick into the held charge.
+The input lines now run over the switches above the gate tracks, away from the top-plate lines, which brought
+the coupling to 0.78 fF and 0.86 fF and the gain difference to 0.0016. The rest sits in the amplify switches'
+own contacts, so the plan's 0.001 is still missed and stays listed in signoff/pending.

@@ -80,7 +80,8 @@ First review
      - major
      - Every bench holding mdac runs it extracted once drawn, and the gain bench prints ``gain_diff``.
      - ``convert`` at every corner on the extracted mdac.
-     - The layout is not drawn. See signoff/pending.
+     - The stage is drawn and every bench holding it runs extracted. ``gain_diff`` is 0.0016 at tt, over the
+       plan's 0.001, and ``convert`` holds at every corner; see the results table and signoff/pending.
    * - F9
      - The correction raises the ideal DNL at g = 1.95 from 0.28 to 0.62 LSB.
      - minor

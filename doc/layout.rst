@@ -72,40 +72,40 @@ capacitance is driven by the references or the residue and does not enter the ga
      - Bank b (fF)
      - Difference (fF)
    * - tp, to every net
-     - 198.831
-     - 198.831
+     - 198.282
+     - 198.282
      - +0.000
    * - tn, to every net
-     - 197.628
-     - 197.628
+     - 197.386
+     - 197.386
      - -0.000
    * - sp, to every net
-     - 330.918
-     - 323.042
+     - 330.818
+     - 322.942
      - +7.876
    * - sn, to every net
-     - 331.075
-     - 324.131
+     - 330.968
+     - 324.024
      - +6.944
    * - fp, to every net
-     - 302.390
-     - 293.281
-     - +9.108
+     - 302.283
+     - 293.175
+     - +9.109
    * - fn, to every net
-     - 286.070
-     - 277.710
-     - +8.360
+     - 285.965
+     - 277.604
+     - +8.361
    * - tp to sp
-     - 39.518
-     - 39.518
+     - 39.502
+     - 39.502
      - +0.000
    * - tp to fp
      - 42.270
      - 42.270
      - +0.000
    * - tn to sn
-     - 40.263
-     - 40.263
+     - 40.268
+     - 40.268
      - +0.000
    * - tn to fn
      - 43.439

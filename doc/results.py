@@ -2,6 +2,9 @@
 """Writes the results table of README.md from a signoff run's values.csv and the locked limits.
 
     python3 doc/results.py --run "signoff run of a clean clone, 2026-12-23" [--values build/signoff/kowhai_radix/spec/values.csv]
+        [--stage-values build/signoff/mdac/spec/values.csv]
+
+signoff names a run schematic while any block in it is; the table names the drawn block instead.
 """
 
 import argparse
@@ -16,6 +19,8 @@ from markers import replace_block
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kowhai_radix.limits.toml"
+STAGE_LIMITS = ROOT / "signoff" / "mdac.limits.toml"
+CONFIG = ROOT / "signoff" / "kowhai_radix.toml"
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
 BEGIN = "<!-- results table: written by doc/results.py from a signoff run; do not edit by hand -->"
@@ -75,9 +80,36 @@ def pending_rows():
     return rows
 
 
-def table(values, run):
+def drawn_benches():
+    """Benches whose netlist holds a drawn block, with that block's name."""
+    config = tomllib.loads(CONFIG.read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    found = {}
+    for bench in config.get("bench", []):
+        if "deck" in bench:
+            text = (ROOT / bench["deck"]).read_text()
+            holds = [cell for cell in drawn if re.search(rf"\b{cell}\s*$", text, re.M) or "adc.spice" in text]
+        else:
+            cells = bench.get("cell", [])
+            holds = [cell for cell in drawn if cell in ([cells] if isinstance(cells, str) else cells)]
+        if holds:
+            found[bench["name"]] = holds
+    return found
+
+
+def netlist_text(spec, netlist, drawn):
+    bench = spec["figure"].split(".")[0]
+    if netlist == "layout":
+        return "extracted"
+    if bench in drawn:
+        return f"{', '.join(drawn[bench])} extracted, other blocks schematic"
+    return netlist
+
+
+def table(values, run, stage_values=None):
     limits = tomllib.loads(LIMITS.read_text())
     pending = pending_rows()
+    drawn = drawn_benches()
     lines = [BEGIN, "", f"Run: {run}.", "",
              "| Row | Limit | Worst figure | Corner | Netlist | Status |", "|---|---|---|---|---|---|"]
     for spec in limits["spec"]:
@@ -90,7 +122,17 @@ def table(values, run):
         met = margin(value, spec) >= 0
         status = "met" if met else ("unmet, stretch" if spec.get("stretch") else "unmet: " + pending.get(name, "not listed"))
         figure = f"{value:.6g} {unit}".strip()
-        lines.append(f"| {name} | {limit_text(spec)} | {figure} | {where} | {netlist} | {status} |")
+        lines.append(f"| {name} | {limit_text(spec)} | {figure} | {where} | {netlist_text(spec, netlist, drawn)} | {status} |")
+    if stage_values is not None:
+        for spec in tomllib.loads(STAGE_LIMITS.read_text())["spec"]:
+            found = stage_values.get(spec["name"], [])
+            if not found:
+                lines.append(f"| {spec['name']}, mdac alone | {limit_text(spec)} | none | | | not measured |")
+                continue
+            where, value, unit, netlist = min(found, key=lambda item: margin(item[1], spec))
+            status = "met" if margin(value, spec) >= 0 else "unmet"
+            lines.append(f"| {spec['name']}, mdac alone | {limit_text(spec)} | {value:.6g} {unit} | {where} | "
+                         f"{netlist_text(spec, netlist, {})} | {status} |")
     lines += ["", END]
     return "\n".join(lines)
 
@@ -99,8 +141,10 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="the run that made the figures, as the README names it")
     parser.add_argument("--values", default=str(ROOT / "build" / "signoff" / "kowhai_radix" / "spec" / "values.csv"))
+    parser.add_argument("--stage-values", default=str(ROOT / "build" / "signoff" / "mdac" / "spec" / "values.csv"))
     args = parser.parse_args(argv)
-    replace_block(README, BEGIN, END, table(read_values(args.values), args.run))
+    stage = read_values(args.stage_values)
+    replace_block(README, BEGIN, END, table(read_values(args.values), args.run, stage))
 
 
 if __name__ == "__main__":
