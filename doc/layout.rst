@@ -113,3 +113,46 @@ capacitance is driven by the references or the residue and does not enter the ga
      - +0.000
 
 .. end of bank caps
+
+Sign-off of the drawn stage
+---------------------------
+
+``signoff/mdac.toml`` holds the stage alone. It runs the kit's KLayout DRC deck and Magic's full rules, LVS by
+Magic extraction and netgen against ``spice/mdac.spice``, and the C-only extraction that every converter bench
+then simulates. Its one row is the amplify loop's phase margin, from the converter's own loop deck with the
+comparator and bias as schematic loads. A planted fault (``tests/faults/capbank_missing_plate_via.patch``)
+leaves out the via2 under one unit's bottom plate, and LVS must fail on it.
+
+The stage covers 0.080 mm² (622.6 um by 128.8 um, read from the built GDS). The single row keeps the wiring
+straight, at the cost of a long, flat outline.
+
+The schematic no longer carries estimated wire loads, because an ideal capacitor fails LVS, and a run with
+``--schematic`` therefore sees no wiring at all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+   * - mdac
+     - 622.6
+     - 128.8
+   * - capbank
+     - 116.4
+     - 90.8
+   * - bank_switches
+     - 58.8
+     - 55.8
+   * - ota
+     - 92.1
+     - 65.4
+   * - cmfb
+     - 61.0
+     - 26.6
+   * - reset_switches
+     - 29.8
+     - 18.7
+   * - input_switches
+     - 30.2
+     - 15.1

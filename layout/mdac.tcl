@@ -172,8 +172,10 @@ foreach track $tracks {
                 via m3contact [expr {$xc + $offset}] $y
             }
         }
-        set left [expr {[llength $xs] ? min(0.0 + [tcl::mathfunc::min {*}$xs], $width) : 0.0}]
-        set right_end [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] : $width}]
+        # a net with no pin keeps to its own bank's edge, so it never meets its track partner
+        set edge [expr {[string match b_* $net] ? $width : 0.0}]
+        set left [expr {[llength $xs] ? [tcl::mathfunc::min {*}$xs] : $edge}]
+        set right_end [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] : $edge}]
         # ports reach the edge on their own bank's side
         if {$net in $ports && ![string match b_* $net]} {
             set left 0.0
