@@ -3,7 +3,10 @@ Verification
 
 Every transistor row of the specification is judged by ``signoff run signoff/kowhai_radix.toml`` at three
 corners (tt_1v80_27C, ss_1v62_m40C with high resistors and capacitors, ff_1v98_85C with low ones), with fixed
-mismatch seeds where a row has samples. The figures below are from the schematic netlists.
+mismatch seeds where a row has samples. Every bench that holds the multiplying stage simulates its extracted
+netlist (Magic, C only), and the other blocks are their schematics. The crossing figures further down are from
+the schematic netlists, run before the stage was drawn. ``signoff run signoff/mdac.toml`` judges the drawn
+stage alone: DRC, LVS, extraction, and the loop deck's phase margin.
 
 Benches
 -------
@@ -24,7 +27,8 @@ Benches
      - The sampling bank's held charge at its normal top-plate opening against the end of the long window, for
        residues of 0.05 to 0.78 V.
    * - ``loop``
-     - bias, mdac in amplify with each bank, comparator load, Tian probes
+     - bias, mdac in amplify with each bank, comparator load, Tian probes (also the row of
+       ``signoff/mdac.toml``, where bias and comparator stay schematic loads)
      - Phase margin of the differential and common-mode loops at mid-scale and at +-0.8 V differential.
    * - ``offset``
      - comparator, residue and input paths, servo search
@@ -34,7 +38,7 @@ Benches
      - Time to settle after a supply ramp and after pd release; ibias must end within 8 to 12 uA.
    * - ``convert``
      - whole converter, logic in Icarus through d_cosim, and the ``gain`` deck
-     - Codes of eight DC levels against ideal codes, with that corner's measured bank gains.
+     - Codes of six DC levels against ideal codes, with that corner's measured bank gains.
    * - ``wake``
      - whole converter from a powered-down state with every node at 0 V, and the ``gain`` deck
      - A conversion starting 4.99 us after pd release against a second one of the same level.
@@ -47,7 +51,7 @@ CPU time
 
 .. cpu table: written by doc/cputime.py from a signoff run; do not edit by hand
 
-Run: the same signoff run; each figure is ngspice's own analysis time, which counts the wall time of a run while up to 15 runs shared 8 cores, so the sum exceeds the 166 CPU-minutes of user time that the whole run took. Total 262.8 CPU-minutes.
+Run: the clean-clone signoff run of commit b31ae29, 2026-12-23. Total 510.1 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -59,63 +63,63 @@ Run: the same signoff run; each figure is ngspice's own analysis time, which cou
    * - convert
      - ff_1v98_85C
      - 1
-     - 46.4
+     - 86.0
    * - convert
      - ss_1v62_m40C
      - 1
-     - 49.4
+     - 93.1
    * - convert
      - tt_1v80_27C
      - 1
-     - 47.4
+     - 88.2
    * - gain
      - ff_1v98_85C
      - 17
-     - 8.7
+     - 22.5
    * - gain
      - ss_1v62_m40C
      - 17
-     - 7.6
+     - 21.3
    * - gain
      - tt_1v80_27C
      - 17
-     - 8.5
+     - 22.9
    * - loop
      - ff_1v98_85C
      - 1
-     - 0.2
+     - 0.4
    * - loop
      - ss_1v62_m40C
      - 1
-     - 0.2
+     - 0.6
    * - loop
      - tt_1v80_27C
      - 1
-     - 0.2
+     - 0.4
    * - offset
      - ff_1v98_85C
      - 30
-     - 3.8
+     - 6.6
    * - offset
      - ss_1v62_m40C
      - 30
-     - 3.3
+     - 5.7
    * - offset
      - tt_1v80_27C
      - 30
-     - 3.6
+     - 6.1
    * - settle
      - ff_1v98_85C
      - 1
-     - 0.3
+     - 0.7
    * - settle
      - ss_1v62_m40C
      - 1
-     - 0.3
+     - 0.7
    * - settle
      - tt_1v80_27C
      - 1
-     - 0.3
+     - 0.7
    * - startup
      - ff_1v98_85C
      - 1
@@ -131,23 +135,23 @@ Run: the same signoff run; each figure is ngspice's own analysis time, which cou
    * - supply
      - ff_1v98_85C
      - 1
-     - 14.1
+     - 26.6
    * - supply
      - tt_1v80_27C
      - 1
-     - 14.4
+     - 26.0
    * - wake
      - ff_1v98_85C
      - 1
-     - 17.6
+     - 32.6
    * - wake
      - ss_1v62_m40C
      - 1
-     - 18.4
+     - 34.8
    * - wake
      - tt_1v80_27C
      - 1
-     - 17.7
+     - 33.8
 
 .. end of cpu table
 

@@ -42,24 +42,24 @@ the crossings and the CPU time of each bench are in `doc/verification.rst`.
 
 <!-- results table: written by doc/results.py from a signoff run; do not edit by hand -->
 
-Run: signoff run signoff/kowhai_radix.toml from a clean clone by .ci/run, 2026-12-23, 8 cores, 22 minutes of wall time, SIGNOFF OPEN.
+Run: signoff run signoff/kowhai_radix.toml and signoff/mdac.toml from a clean clone by .ci/run (commit b31ae29), 2026-12-23, 8 cores, 46 minutes of wall time, SIGNOFF OPEN and SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
-| gain_a | 1.9 to 1.96 | 1.94933 | tt_1v80_27C | schematic | met |
-| gain_b | 1.9 to 1.96 | 1.94936 | tt_1v80_27C | schematic | met |
-| gain_a_mismatch | 1.9 to 1.96, 16 samples, every one | 1.95006 | tt_1v80_27C sample 10 | schematic | met |
-| gain_b_mismatch | 1.9 to 1.96, 16 samples, every one | 1.95 | ss_1v62_m40C sample 5 | schematic | met |
-| settling | at most 0.8 mV | 0.0206 mV | tt_1v80_27C | schematic | met |
-| phase_margin | at least 60 deg | 95.4561 deg | ff_1v98_85C | schematic | met |
-| phase_margin_cm | at least 60 deg | 91.4211 deg | ff_1v98_85C | schematic | met |
+| gain_a | 1.9 to 1.96 | 1.94913 | ss_1v62_m40C | mdac extracted, other blocks schematic | met |
+| gain_b | 1.9 to 1.96 | 1.9476 | ss_1v62_m40C | mdac extracted, other blocks schematic | met |
+| gain_a_mismatch | 1.9 to 1.96, 16 samples, every one | 1.94949 | ss_1v62_m40C sample 14 | mdac extracted, other blocks schematic | met |
+| gain_b_mismatch | 1.9 to 1.96, 16 samples, every one | 1.94811 | ss_1v62_m40C sample 12 | mdac extracted, other blocks schematic | met |
+| settling | at most 0.8 mV | 0.0599 mV | ss_1v62_m40C | mdac extracted, other blocks schematic | met |
+| phase_margin | at least 60 deg | 90.7594 deg | ff_1v98_85C | mdac extracted, other blocks schematic | met |
+| phase_margin_cm | at least 60 deg | 91.5208 deg | ff_1v98_85C | mdac extracted, other blocks schematic | met |
 | comparator_offset | -15 to 15 mV, 30 samples (3sigma) | 8.99431 mV | ff_1v98_85C, 3sigma of 30 samples | schematic | met |
 | startup | at most 5 us | 0.345 us | ff_1v98_85C | schematic | met |
-| wake | at most 2 LSB | 0 LSB | tt_1v80_27C | schematic | met |
-| idd_active | at most 360 uA | 92.4116 uA | tt_1v80_27C | schematic | met |
-| idd_powerdown | at most 1 uA | 0.0863732 uA | ff_1v98_85C | schematic | met |
-| convert_typical | at most 3 LSB | 1 LSB | tt_1v80_27C | schematic | met |
-| convert | at most 3 LSB | 1 LSB | tt_1v80_27C | schematic | met |
+| wake | at most 2 LSB | 0 LSB | tt_1v80_27C | mdac extracted, other blocks schematic | met |
+| idd_active | at most 360 uA | 93.912 uA | tt_1v80_27C | mdac extracted, other blocks schematic | met |
+| idd_powerdown | at most 1 uA | 0.0872055 uA | ff_1v98_85C | mdac extracted, other blocks schematic | met |
+| convert_typical | at most 3 LSB | 1 LSB | tt_1v80_27C | mdac extracted, other blocks schematic | met |
+| convert | at most 3 LSB | 1 LSB | tt_1v80_27C | mdac extracted, other blocks schematic | met |
 | model_agreement | at most 2 LSB | none | | | not measured: convert.model_diff_lsb needs the model, which is not built |
 | sndr | at least 56 dB | none | | | not measured: model.sndr_db needs the model, which is not built |
 | monotonic | at most 0 | none | | | not measured: model.nonmono_codes needs the model, which is not built |
@@ -70,6 +70,7 @@ Run: signoff run signoff/kowhai_radix.toml from a clean clone by .ci/run, 2026-1
 | flow_violations | at most 0 | none | | | not measured: flow.violations needs the flow script, which is not built |
 | flow_setup | at least 0 ns | none | | | not measured: flow.setup_slack_ns needs the flow script, which is not built |
 | flow_hold | at least 0 ns | none | | | not measured: flow.hold_slack_ns needs the flow script, which is not built |
+| phase_margin, mdac alone | at least 60 deg | 90.7594 deg | ff_1v98_85C | extracted | met |
 
 <!-- end of results table -->
 
