@@ -57,8 +57,7 @@ proc device {type name x y args} {
     box [um 0] [um 0] [um 0] [um 0]
     magic::gencell sky130::$type $name {*}$args
     select cell $name
-    set bounds [box values]
-    move to [um [expr {$x}]] [um [expr {$y}]]
+    move to [um $x] [um $y]
     select clear
     return $name
 }

@@ -185,11 +185,9 @@ foreach track $tracks {
         }
         rect metal3 [expr {$left - 0.5}] [expr {$y - $thick / 2.0}] [expr {$right_end + 0.5}] [expr {$y + $thick / 2.0}]
         box [um [expr {$left - 0.5}]] [um [expr {$y - $thick / 2.0}]] [um [expr {$left + 0.5}]] [um [expr {$y + $thick / 2.0}]]
+        label $net FreeSans 0.2 0 0 0 c metal3
         if {$net in $ports} {
-            label $net FreeSans 0.2 0 0 0 c metal3
             port make
-        } else {
-            label $net FreeSans 0.2 0 0 0 c metal3
         }
     }
     set y [expr {$y + $thick / 2.0 + $pitch - $line}]
