@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md from a signoff run's values.csv and the locked limits.
+"""Writes the results table of README.md and the datasheet's tables from one signoff run's values.csv.
 
     python3 doc/results.py --run "signoff run of a clean clone, 2026-12-23" [--values build/signoff/kowhai_radix/spec/values.csv]
         [--stage-values build/signoff/mdac/spec/values.csv]
@@ -23,8 +23,14 @@ STAGE_LIMITS = ROOT / "signoff" / "mdac.limits.toml"
 CONFIG = ROOT / "signoff" / "kowhai_radix.toml"
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
+DATASHEET = ROOT / "doc" / "datasheet.rst"
 BEGIN = "<!-- results table: written by doc/results.py from a signoff run; do not edit by hand -->"
 END = "<!-- end of results table -->"
+SHEET_BEGIN = ".. characteristics table: written by doc/results.py from a signoff run; do not edit by hand"
+SHEET_END = ".. end of characteristics table"
+SPREAD_BEGIN = ".. mismatch table: written by doc/results.py from a signoff run; do not edit by hand"
+SPREAD_END = ".. end of mismatch table"
+TYPICAL = "tt_1v80_27C"
 
 
 def read_values(path):
@@ -106,6 +112,27 @@ def netlist_text(spec, netlist, drawn):
     return netlist
 
 
+def worst(values, spec):
+    """(status, where, value, unit, netlist) of the figure nearest its limit, or None without a figure."""
+    found = values.get(spec["name"], [])
+    if not found:
+        return None
+    where, value, unit, netlist = min(found, key=lambda item: margin(item[1], spec))
+    if margin(value, spec) >= 0:
+        status = "met"
+    elif spec.get("stretch"):
+        status = "unmet, stretch"
+    else:
+        status = "unmet: " + pending_rows().get(spec["name"], "not listed")
+    return status, where, value, unit, netlist
+
+
+def typical(values, spec):
+    """The figure at the typical corner, the mean of its samples for a mismatch row; None where it has none."""
+    found = [value for where, value, _, _ in values.get(spec["name"], []) if where.split(",")[0].split(" ")[0] == TYPICAL]
+    return sum(found) / len(found) if found else None
+
+
 def table(values, run, stage_values=None):
     limits = tomllib.loads(LIMITS.read_text())
     pending = pending_rows()
@@ -114,13 +141,11 @@ def table(values, run, stage_values=None):
              "| Row | Limit | Worst figure | Corner | Netlist | Status |", "|---|---|---|---|---|---|"]
     for spec in limits["spec"]:
         name = spec["name"]
-        found = values.get(name, [])
-        if not found:
+        found = worst(values, spec)
+        if found is None:
             lines.append(f"| {name} | {limit_text(spec)} | none | | | not measured: {pending.get(name, 'no figure in this run')} |")
             continue
-        where, value, unit, netlist = min(found, key=lambda item: margin(item[1], spec))
-        met = margin(value, spec) >= 0
-        status = "met" if met else ("unmet, stretch" if spec.get("stretch") else "unmet: " + pending.get(name, "not listed"))
+        status, where, value, unit, netlist = found
         figure = f"{value:.6g} {unit}".strip()
         lines.append(f"| {name} | {limit_text(spec)} | {figure} | {where} | {netlist_text(spec, netlist, drawn)} | {status} |")
     if stage_values is not None:
@@ -137,6 +162,57 @@ def table(values, run, stage_values=None):
     return "\n".join(lines)
 
 
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def sheet(values, run):
+    """The datasheet's characteristics table: limit, typical and worst figure of every row."""
+    limits = tomllib.loads(LIMITS.read_text())
+    drawn = drawn_benches()
+    rows = []
+    for spec in limits["spec"]:
+        found = worst(values, spec)
+        about = spec.get("about", spec["name"])
+        if found is None:
+            rows.append([about, limit_text(spec), "", "none", "", "", "not measured, see signoff/pending"])
+            continue
+        status, where, value, unit, netlist = found
+        middle = typical(values, spec)
+        middle = "" if middle is None else f"{middle:.6g}"
+        rows.append([about, limit_text(spec), middle, f"{value:.6g} {unit}".strip(), where,
+                     netlist_text(spec, netlist, drawn), status.split(":")[0]])
+    header = ["Row", "Limit", "Typical", "Worst", "Where", "Netlist", "Status"]
+    return "\n".join([SHEET_BEGIN, "", f"Run: {run}.", "", *list_table(header, rows), "", SHEET_END])
+
+
+def spread(values, run):
+    """Spread of every mismatch row at each corner: least, mean, greatest and standard deviation."""
+    limits = tomllib.loads(LIMITS.read_text())
+    rows = []
+    for spec in limits["spec"]:
+        if not spec.get("samples"):
+            continue
+        corners = {}
+        for where, value, unit, _ in values.get(spec["name"], []):
+            corners.setdefault(where.split(",")[0].split(" ")[0], []).append(value)
+        for corner, found in corners.items():
+            unit = f" {spec['unit']}" if spec.get("unit") else ""
+            if spec.get("statistic"):
+                rows.append([spec["name"], corner, f"bounds of mean +- 3 sigma, {spec['samples']} samples",
+                             f"{min(found):.6g}{unit}", f"{sum(found) / len(found):.6g}{unit}", f"{max(found):.6g}{unit}", ""])
+                continue
+            mean = sum(found) / len(found)
+            deviation = math.sqrt(sum((value - mean) ** 2 for value in found) / max(len(found) - 1, 1))
+            rows.append([spec["name"], corner, str(len(found)), f"{min(found):.6g}{unit}", f"{mean:.6g}{unit}",
+                         f"{max(found):.6g}{unit}", f"{deviation:.3g}{unit}"])
+    header = ["Row", "Corner", "Values", "Least", "Mean", "Greatest", "Standard deviation"]
+    return "\n".join([SPREAD_BEGIN, "", f"Run: {run}.", "", *list_table(header, rows), "", SPREAD_END])
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="the run that made the figures, as the README names it")
@@ -144,7 +220,10 @@ def main(argv):
     parser.add_argument("--stage-values", default=str(ROOT / "build" / "signoff" / "mdac" / "spec" / "values.csv"))
     args = parser.parse_args(argv)
     stage = read_values(args.stage_values)
-    replace_block(README, BEGIN, END, table(read_values(args.values), args.run, stage))
+    values = read_values(args.values)
+    replace_block(README, BEGIN, END, table(values, args.run, stage))
+    replace_block(DATASHEET, SHEET_BEGIN, SHEET_END, sheet(values, args.run))
+    replace_block(DATASHEET, SPREAD_BEGIN, SPREAD_END, spread(values, args.run))
 
 
 if __name__ == "__main__":

@@ -44,3 +44,20 @@ def test_a_log_without_its_time_fails(tmp_path):
     (tmp_path / "spec" / "gain" / "tt" / "run.log").write_text("gain_a = 1.95\n")
     with pytest.raises(ValueError):
         cputime.collect(tmp_path / "spec")
+
+
+def test_typical_is_the_typical_corner_or_the_mean_of_its_samples():
+    values = {"gain_a": [("ss_1v62_m40C", 1.949, "", "layout"), ("tt_1v80_27C", 1.948, "", "layout")],
+              "gain_a_mismatch": [("tt_1v80_27C sample 1", 1.946, "", "layout"), ("tt_1v80_27C sample 2", 1.950, "", "layout"),
+                                  ("ff_1v98_85C sample 1", 1.940, "", "layout")]}
+    assert results.typical(values, {"name": "gain_a"}) == pytest.approx(1.948)
+    assert results.typical(values, {"name": "gain_a_mismatch"}) == pytest.approx(1.948)
+    assert results.typical(values, {"name": "sndr"}) is None
+
+
+def test_worst_of_unequal_figures_in_both_orders():
+    spec = {"name": "gain_b", "min": 1.90, "max": 1.96}
+    low, high = ("ss_1v62_m40C", 1.905, "", "layout"), ("ff_1v98_85C", 1.950, "", "layout")
+    assert results.worst({"gain_b": [low, high]}, spec)[1] == "ss_1v62_m40C"
+    assert results.worst({"gain_b": [high, low]}, spec)[1] == "ss_1v62_m40C"
+    assert results.worst({}, spec) is None
