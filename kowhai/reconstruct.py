@@ -2,6 +2,7 @@ import numpy as np
 
 from .checks import check_gain
 from .correct import correct, n0
+from .words import FULL as FULL_WORD
 from .words import WIDTH, check_words, unpack_bits
 
 # radix pins: unsigned 2.14, which holds the exact words of every legal pair of bank gains (up to 2.03)
@@ -101,3 +102,75 @@ def from_word(code):
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not (0 <= code < 1 << WORD_BITS):
         raise ValueError(f"an unsigned 2.14 word is an integer in 0..65535, got {code!r}")
     return int(code) / WORD_ONE
+
+
+# logic arithmetic: D, S and P are integers scaled by 2**14, like the radix words
+FRACTION = 14
+
+
+def _check_pin_word(code, name):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not (0 <= code < 1 << WORD_BITS):
+        raise ValueError(f"{name} must be an unsigned 2.14 word in 0..65535, got {code!r}")
+    return int(code)
+
+
+def _run_fails(total, k):
+    """A run of k decisions falls at the mean radix m = total / 2**15: m**k (2 - m) <= 1, in integers."""
+    return total**k * ((1 << 16) - total) <= 1 << (15 * (k + 1))
+
+
+def run_length_edges():
+    """The sums ga + gb of the radix words at which n0 steps from k to k + 1, for k = 2 to 6."""
+    edges = []
+    for k in range(2, 7):
+        low, high = (1 << 15) + 1, (1 << 16) - 1
+        while low < high:
+            middle = (low + high) // 2
+            if _run_fails(middle, k):
+                high = middle
+            else:
+                low = middle + 1
+        edges.append(low)
+    return edges
+
+
+N0_EDGES = run_length_edges()
+
+
+def logic_n0(ga_word, gb_word):
+    """n0 as the logic takes it from the sum of the radix words, saturating at 7."""
+    total = _check_pin_word(ga_word, "ga") + _check_pin_word(gb_word, "gb")
+    return 2 + sum(total >= edge for edge in N0_EDGES)
+
+
+def _pair_horner(words, ga_word, gb_word, pair):
+    """Horner two decisions a step, truncated like the logic: D = floor(D * P) + d(c) * gb + d(c+1)."""
+    one = 1 << FRACTION
+    bits = (words[..., None] >> np.arange(WIDTH - 1, -1, -1)) & 1
+    value = bits[..., 0] * gb_word + bits[..., 1] * one
+    for step in range(1, 6):
+        value = ((value * pair) >> FRACTION) + bits[..., 2 * step] * gb_word + bits[..., 2 * step + 1] * one
+    return value
+
+
+def logic_values(words, ga_word, gb_word):
+    """Radix value D of each corrected word and the full-scale sum S, as the logic's integers (scaled by 2**14)."""
+    array = check_words(words)
+    ga_word = _check_pin_word(ga_word, "ga")
+    gb_word = _check_pin_word(gb_word, "gb")
+    pair = (ga_word * gb_word) >> FRACTION
+    if pair >= 1 << WORD_BITS:
+        raise ValueError(f"ga * gb = {pair / WORD_ONE} does not fit the logic's 2.14 product")
+    full = int(_pair_horner(np.array(FULL_WORD), ga_word, gb_word, pair)) + (1 << FRACTION)
+    if full >= 1 << 26:
+        raise ValueError("the full-scale sum does not fit the logic's 12.14 register")
+    return _pair_horner(array, ga_word, gb_word, pair), full
+
+
+def logic_codes(words, ga_word, gb_word, corrected=True):
+    """Codes of raw words exactly as the logic makes them from its two radix words."""
+    array = check_words(words)
+    if corrected:
+        array = correct(array, logic_n0(ga_word, gb_word))
+    values, full = logic_values(array, ga_word, gb_word)
+    return (values << 10) // full

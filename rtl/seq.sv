@@ -62,17 +62,21 @@ module seq (
         end
     end
 
-    // decision capture: d(c) was applied at the rising edge that opened cycle c
+    // decision capture: d(c) was applied at the rising edge that opened cycle c;
+    // valid is high for the one cycle after a new word
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             word  <= '0;
             raw   <= '0;
             valid <= 1'b0;
-        end else if (active && !halt && cycle >= 4'd1 && cycle <= 4'd12) begin
-            word <= {word[9:0], dec};
-            if (cycle == 4'd12) begin
-                raw   <= {word, dec};
-                valid <= 1'b1;
+        end else begin
+            valid <= 1'b0;
+            if (active && !halt && cycle >= 4'd1 && cycle <= 4'd12) begin
+                word <= {word[9:0], dec};
+                if (cycle == 4'd12) begin
+                    raw   <= {word, dec};
+                    valid <= 1'b1;
+                end
             end
         end
     end
