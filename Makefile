@@ -9,16 +9,42 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSING_CORNERS := ss_1v62_85C ff_1v62_85C ff_1v98_m40C ss_1v62_m40C_rclow ff_1v98_85C_rchigh
 CROSSING_BENCHES := offset startup loop edges
 
-.PHONY: all rtl netlists decks layout layout-png test convert signoff sim crossings edges clean
+.PHONY: all rtl lint synth logic logic-cases netlists decks layout layout-png test convert signoff sim crossings edges clean
 
-all: rtl netlists decks layout
+all: rtl synth netlists decks layout
 
-rtl: build/rtl/cosim.vvp
+RTL := rtl/seq.sv rtl/correct.sv rtl/recon.sv rtl/isolate.sv rtl/logic.sv
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+rtl: lint build/rtl/cosim.vvp
+
+lint:
+	verilator --lint-only -Wall rtl/seq.sv
+	verilator --lint-only -Wall --top-module adc_logic $(RTL)
 
 build/rtl/cosim.vvp: rtl/seq.sv benches/cosim.sv
 	mkdir -p build/rtl
-	verilator --lint-only -Wall rtl/seq.sv
 	iverilog -g2012 -o $@ benches/cosim.sv rtl/seq.sv
+
+# the logic mapped to kit cells; fails on a latch or an unmapped flip-flop
+synth: build/synth/adc_logic.v
+
+build/synth/adc_logic.v: $(RTL)
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
+	    read_slang $(RTL) --top adc_logic; synth -top adc_logic -flatten -booth; \
+	    dfflegalize -cell \$$_DFF_NN0_ 01 -cell \$$_DFF_PN0_ 01; dfflibmap -liberty $(LIBERTY); \
+	    abc -liberty $(LIBERTY); opt_clean; check -assert; \
+	    select -assert-none t:\$$dlatch t:\$$_DLATCH* t:\$$_DFF* t:sky130_fd_sc_hd__dl*; \
+	    tee -o build/synth/stat.txt stat -liberty $(LIBERTY); write_verilog -noattr $@"
+
+# self-checking bench of the logic (RTL against the kowhai package, directly and through the model) and the
+# Icarus reset test
+logic:
+	$(PYTHON) benches/logic.py
+
+logic-cases:
+	$(PYTHON) benches/logic_cases.py
 
 netlists: spice/capbank.spice
 
@@ -44,7 +70,7 @@ build/gds/mdac.gds: layout/mdac.tcl layout/draw.tcl layout/capbank.tcl layout/ot
 layout-png: layout
 	$(KLAYOUT_PYTHON) doc/layout_png.py
 
-test:
+test: logic
 	$(PYTHON) -m pytest -q tests
 
 # signoff sim exits non-zero while a row of the bench has no figure (model_diff_lsb until the model exists)

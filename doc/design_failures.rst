@@ -207,3 +207,12 @@ capacitors, about 2 fF a plate in the amplify row of ``bank_switches``, carried 
 The input lines now run over the switches above the gate tracks, away from the top-plate lines, which brought
 the coupling to 0.78 fF and 0.86 fF and the gain difference to 0.0016. The rest sits in the amplify switches'
 own contacts, so the plan's 0.001 is still missed and stays listed in signoff/pending.
+
+Reconstruction longer than the tail
+-----------------------------------
+
+The first reconstruction ran the Horner form one decision a cycle (11 cycles) and then a divider one quotient
+bit a cycle (10 cycles). That is 21 cycles after the word is captured, while ``seq`` keeps ``busy`` high for
+only 13, so the code of the last conversion before power-down would be lost. ``recon`` now forms P = ga·gb
+once after reset, evaluates the Horner form two decisions a step with one multiplier (5 steps), and divides
+two quotient bits a step (5 steps), so the code is written at the tenth falling edge after the capture.
