@@ -183,14 +183,15 @@ expected values in ``tests/cases/`` (written by ``benches/logic_cases.py``), and
      - Run
    * - ``logic.failures``
      - 0
-     - ``signoff sim signoff/kowhai_radix.toml logic --corner tt_1v80_27C`` on the logic branch after commit
-       77e0d47, RTL and model, about 11 s of CPU
+     - ``signoff sim signoff/kowhai_radix.toml logic --corner tt_1v80_27C`` at commit 3245643, RTL and
+       model, 9 s of CPU
    * - ``logic.unknown_outputs``
      - 0
      - the same run
    * - ``logic.failures`` with ``tests/faults/correct_run_one_long.patch``
      - 1061
-     - the same command in a patched copy of the tree
+     - the same command in a copy of commit 3245643 with the patch applied
    * - cells after ``make synth``
      - 2761 (129 flip-flops), 0.021 mm²
-     - yosys with ``synth -booth`` and ABC on the typical sky130_fd_sc_hd library, not placed or routed
+     - ``make synth`` at commit 3245643 (yosys, ABC on the typical sky130_fd_sc_hd library), not placed or
+       routed
