@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kowhai.bench import inline_deck  # noqa: E402
+from kowhai.bench import FIGURE_LINE, inline_deck  # noqa: E402
 
 VVP = ROOT / "build" / "rtl" / "cosim.vvp"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -41,7 +41,9 @@ def simulate(name, deck, where, params=""):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=where, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (where / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    # a printed figure such as error1_mv is no ngspice error
+    failed = [line for line in log.splitlines()
+              if (line.lower().startswith(("error", "fatal")) and not FIGURE_LINE.match(line)) or "aborted" in line]
     if done.returncode or failed:
         sys.exit(f"ngspice failed on {name} (exit {done.returncode}): {failed[:3]}; see {path.with_suffix('.log')}")
     return log

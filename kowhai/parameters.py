@@ -1,0 +1,84 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .checks import check_finite, check_gain
+from .words import WIDTH
+
+# settle.sp windows: the bank that amplifies while the other one holds the plates that the window reads
+SETTLE_WINDOWS = {"a": (1, 3, 5, 7), "b": (2, 6)}
+
+
+@dataclass(frozen=True)
+class BankParameters:
+    gain: float
+    dac: float
+    offset_v: float
+    settling: float
+
+
+@dataclass(frozen=True)
+class ModelParameters:
+    bank_a: BankParameters
+    bank_b: BankParameters
+    comparator_residue_v: float
+    comparator_vin_v: float
+
+
+def settling_fraction(errors_mv, residues_v):
+    """Remaining fraction of the amplify step, fitted through zero over every window of one bank.
+
+    The amplifier starts each amplify phase from reset, so the step is the residue itself.
+    """
+    errors = np.asarray([check_finite(value, "error_mv") for value in errors_mv]) * 1e-3
+    residues = np.asarray([check_finite(value, "residue_v") for value in residues_v])
+    if errors.size == 0 or errors.size != residues.size:
+        raise ValueError(f"{errors.size} settling errors for {residues.size} residues")
+    if np.any(errors < 0) or np.any(residues <= 0):
+        raise ValueError("settling errors must not be negative and residues must be positive")
+    return float(errors @ residues / (residues @ residues))
+
+
+def model_parameters(gain, settle, offset):
+    """Model parameters from the printed figures of gain.sp, settle.sp and offset.sp (dicts of name to value)."""
+    needed = [f"{name}_{bank}" for name in ("gain", "dac") for bank in "ab"]
+    needed += [f"offset_{bank}_mv" for bank in "ab"]
+    missing = [name for name in needed if name not in gain]
+    missing += [f"{name}{index}_{unit}" for index in (*SETTLE_WINDOWS["a"], *SETTLE_WINDOWS["b"])
+                for name, unit in (("error", "mv"), ("residue", "v")) if f"{name}{index}_{unit}" not in settle]
+    missing += [name for name in ("offset_residue_mv", "offset_vin_mv") if name not in offset]
+    if missing:
+        raise ValueError(f"block figures missing: {', '.join(missing)}")
+
+    banks = {}
+    for bank in ("a", "b"):
+        dac = check_finite(gain[f"dac_{bank}"], f"dac_{bank}")
+        if not 0.5 < dac < 1.5:
+            raise ValueError(f"dac_{bank} = {dac} is no flip-around dac coefficient")
+        windows = SETTLE_WINDOWS[bank]
+        banks[bank] = BankParameters(
+            gain=check_gain(gain[f"gain_{bank}"], f"gain_{bank}"),
+            dac=dac,
+            offset_v=check_finite(gain[f"offset_{bank}_mv"], f"offset_{bank}_mv") * 1e-3,
+            settling=settling_fraction([settle[f"error{index}_mv"] for index in windows],
+                                       [settle[f"residue{index}_v"] for index in windows]),
+        )
+    return ModelParameters(banks["a"], banks["b"],
+                           check_finite(offset["offset_residue_mv"], "offset_residue_mv") * 1e-3,
+                           check_finite(offset["offset_vin_mv"], "offset_vin_mv") * 1e-3)
+
+
+def input_noise_uv(sample_uv, amplify_uv, gain_a, gain_b):
+    """Input-referred rms noise: the sampled input plus each amplify step's held noise over the gain before it."""
+    sample = check_finite(sample_uv, "sample_uv")
+    amplify = check_finite(amplify_uv, "amplify_uv")
+    if sample < 0 or amplify < 0:
+        raise ValueError("noise figures must not be negative")
+    gain_a = check_gain(gain_a, "gain_a")
+    gain_b = check_gain(gain_b, "gain_b")
+    power = sample**2
+    total_gain = 1.0
+    for step in range(1, WIDTH):
+        total_gain *= gain_a if step % 2 else gain_b
+        power += (amplify / total_gain) ** 2
+    return float(np.sqrt(power))
