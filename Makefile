@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSING_CORNERS := ss_1v62_85C ff_1v62_85C ff_1v98_m40C ss_1v62_m40C_rclow ff_1v98_85C_rchigh
 CROSSING_BENCHES := offset startup loop edges
 
-.PHONY: all rtl netlists decks layout layout-png test convert signoff sim crossings edges clean
+.PHONY: all rtl netlists decks layout layout-png test convert signoff sim crossings edges forced model-plots clean
 
 all: rtl netlists decks layout
 
@@ -70,6 +70,15 @@ edges:
 	for corner in $(EDGE_CORNERS); do \
 	    signoff sim benches/edges.toml edges --corner $$corner --schematic --samples 0 || exit 1; \
 	done
+
+# a decision 1 nV from the comparator threshold at ss, applied against recorded; figures go to doc/verification.rst
+forced:
+	signoff sim benches/forced.toml forced --corner ss_1v62_m40C --schematic --samples 0
+
+# linearity and spectrum of the model at ss for doc/model.rst, from a model bench run
+model-plots:
+	signoff sim $(SIGNOFF_CONFIG) model --corner ss_1v62_m40C --samples 0
+	$(PYTHON) doc/model_plots.py build/signoff/kowhai_radix.sim.model/spec/model/ss_1v62_m40C
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
