@@ -6,9 +6,9 @@ import sys
 import numpy as np
 from command import folder, simulate_all
 
-from kowhai import estimate_radix, exact_words, scan_ramp, to_codes
+from kowhai import estimate_radix, exact_words, scan_ramp, to_codes, to_word
 from kowhai.bench import read_figures
-from kowhai.model import run_model
+from kowhai.model import build, run
 from kowhai.parameters import input_noise_uv, model_parameters
 from kowhai.spectrum import sine_levels, sndr_db, with_noise_db
 
@@ -23,6 +23,7 @@ SINE_AMPLITUDE = 0.78
 MODE = "product"
 # the offset deck's servo reaches 3m / (1 - 0.85) = 20 mV by default, less than a faulty comparator may need
 OFFSET_REACH = ".param firststep=12m"
+OFFSET_LIMIT = 0.9 * 12e-3 / (1 - 0.85)
 SETTLE_NAMES = [f"{name}{index}_{unit}" for index in (1, 2, 3, 5, 6, 7) for name, unit in (("error", "mv"), ("residue", "v"))]
 GAIN_NAMES = ["gain_a", "gain_b", "dac_a", "dac_b", "offset_a_mv", "offset_b_mv"]
 
@@ -35,6 +36,9 @@ def block_parameters(where, prefix=""):
     gain_figures = read_figures(gain, [name.lower() for name in GAIN_NAMES])
     parameters = model_parameters(gain_figures, read_figures(settle, SETTLE_NAMES),
                                   read_figures(offset, ["offset_residue_mv", "offset_vin_mv"]))
+    for path, value in (("residue", parameters.comparator_residue_v), ("vin", parameters.comparator_vin_v)):
+        if abs(value) > OFFSET_LIMIT:
+            sys.exit(f"model: the {path} path's threshold {1e3 * value:.1f} mV is at the edge of the offset servo's reach")
     noise_figures = read_figures(noise, ["sample_uv", "amplify_uv", "bias_resistor_nv"])
     if noise_figures["bias_resistor_nv"] <= 0:
         sys.exit("model: the bias resistors show no noise in .noise, so the estimate would be low")
@@ -53,6 +57,17 @@ def print_parameters(parameters):
     print(f"param_comparator_vin_mv = {1e3 * parameters.comparator_vin_v:.4f}")
 
 
+def run_model(program, where, name, levels, parameters, pins):
+    """Raw words and codes of the model; its offsets are input-referred, the gain deck's are at the output."""
+    params = {"ga": to_word(pins[0]), "gb": to_word(pins[1]),
+              "cmp_res": parameters.comparator_residue_v, "cmp_in": parameters.comparator_vin_v}
+    for suffix, bank in (("a", parameters.bank_a), ("b", parameters.bank_b)):
+        params.update({f"gain_{suffix}": bank.gain, f"dac_{suffix}": bank.dac,
+                       f"offset_{suffix}": bank.offset_v / bank.gain, f"eps_{suffix}": bank.settling})
+    result = run(program, levels, params, where, name)
+    return result.words, result.codes
+
+
 def linearity_of(codes):
     scan = scan_ramp(np.asarray(codes, dtype=np.int64))
     return codes, scan.nonmonotonic, float(np.nanmax(np.abs(scan.dnl)))
@@ -64,12 +79,13 @@ def linearity(words, gain_a, gain_b, mode):
 
 def main():
     where = folder()
+    program = build(where / "model")
     parameters, noise_figures, noise_uv = block_parameters(where)
     print_parameters(parameters)
 
     # radix from a ramp with the ideal pins, as a wake-up estimation would see it
     ramp = np.linspace(-0.99 * FULL_SCALE, 0.99 * FULL_SCALE, RADIX_POINTS)
-    words, _ = run_model(ramp, parameters, (1.95, 1.95))
+    words, _ = run_model(program, where, "radix", ramp, parameters, (1.95, 1.95))
     estimate = estimate_radix(ramp, words)
     print(f"estimated_gain_a = {estimate.ga:.6f}")
     print(f"estimated_gain_b = {estimate.gb:.6f}")
@@ -81,8 +97,8 @@ def main():
     fine = np.arange(-FULL_SCALE, FULL_SCALE + FINE_STEP / 2, FINE_STEP)
     sine = sine_levels(SINE_POINTS, SINE_CYCLES, SINE_AMPLITUDE)
     pins = (estimate.ga, estimate.gb) if MODE == "product" else exact_words(estimate.ga, estimate.gb)
-    fine_words, fine_codes = run_model(fine, parameters, pins)
-    sine_words, sine_codes = run_model(sine, parameters, pins)
+    fine_words, fine_codes = run_model(program, where, "fine", fine, parameters, pins)
+    sine_words, sine_codes = run_model(program, where, "sine", sine, parameters, pins)
 
     # both reconstruction modes on the same words
     for mode in ("product", "exact"):
