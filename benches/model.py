@@ -28,17 +28,24 @@ SETTLE_NAMES = [f"{name}{index}_{unit}" for index in (1, 2, 3, 5, 6, 7) for name
 GAIN_NAMES = ["gain_a", "gain_b", "dac_a", "dac_b", "offset_a_mv", "offset_b_mv"]
 
 
-def block_parameters(where, prefix=""):
-    """Block decks side by side, their figures as model parameters, and the .noise estimate (uV rms)."""
-    runs = [(f"{prefix}gain", "gain.sp", ""), (f"{prefix}settle", "settle.sp", ""),
-            (f"{prefix}offset", "offset.sp", OFFSET_REACH), (f"{prefix}noise", "noise.sp", "")]
-    gain, settle, offset, noise = simulate_all(runs, where)
+BLOCK_RUNS = [("gain", "gain.sp", ""), ("settle", "settle.sp", ""), ("offset", "offset.sp", OFFSET_REACH)]
+
+
+def parameters_from_logs(gain, settle, offset):
+    """Model parameters from the logs of the gain, settle and offset decks."""
     gain_figures = read_figures(gain, [name.lower() for name in GAIN_NAMES])
     parameters = model_parameters(gain_figures, read_figures(settle, SETTLE_NAMES),
                                   read_figures(offset, ["offset_residue_mv", "offset_vin_mv"]))
     for path, value in (("residue", parameters.comparator_residue_v), ("vin", parameters.comparator_vin_v)):
         if abs(value) > OFFSET_LIMIT:
             sys.exit(f"model: the {path} path's threshold {1e3 * value:.1f} mV is at the edge of the offset servo's reach")
+    return parameters
+
+
+def block_parameters(where):
+    """Block decks side by side, their figures as model parameters, and the .noise estimate (uV rms)."""
+    gain, settle, offset, noise = simulate_all([*BLOCK_RUNS, ("noise", "noise.sp", "")], where)
+    parameters = parameters_from_logs(gain, settle, offset)
     noise_figures = read_figures(noise, ["sample_uv", "amplify_uv", "bias_resistor_nv"])
     if noise_figures["bias_resistor_nv"] <= 0:
         sys.exit("model: the bias resistors show no noise in .noise, so the estimate would be low")
