@@ -257,3 +257,42 @@ no margin was taken there, and the cause is not known yet.
 At the three signoff corners the edge bench gives an R8 margin of 3.89 ns (tt), 7.00 ns (ss) and 3.08 ns (ff),
 a DAC hold of 3.79, 6.56 and 3.19 ns, and a CMFB phase gap of 2.25, 3.48 and 1.61 ns. The loop gain at 1 kHz
 reaches only 59.06 dB at ff_1v62_85C, at the 59 dB that 66 dB of OTA gain gives at a feedback factor of 0.46.
+
+Forced decision
+---------------
+
+``benches/forced.sp`` (``make forced``) runs clkgen, the comparator and the multiplying stage as its load through
+one short conversion at ss_1v62_m40C, with both comparator input pairs held 1 nV above, below and above the
+nominal thresholds of the offset bench (8.9 uV on the residue path, 1.7 uV on the input path) for the decisions of
+cycles 1, 2 and 3. At each falling edge it compares the decision that the logic records (dec) with the DAC
+switch that the amplifying bank holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Bank
+     - Applied
+     - Recorded
+     - Comparator at the DAC deadline
+   * - 1
+     - A
+     - 1
+     - 1
+     - decided (outp 1.62 V)
+   * - 2
+     - B
+     - 1
+     - 1
+     - decided (outp 1.62 V)
+   * - 3
+     - A
+     - 1
+     - 1
+     - decided (outp 1.62 V)
+
+The run (``signoff sim benches/forced.toml forced --corner ss_1v62_m40C --schematic --samples 0``, commit 4d16d27,
+schematic) reads no mismatch and no bank with both or neither DAC switch closed. The comparator resolved every
+decision before the deadline, all three to 1, so the threshold in this circuit lies more than 1 nV away from the
+offset bench's figure and the forced path was not exercised. A run that finds the threshold in place, for example
+by a servo inside the same deck, is still open.
