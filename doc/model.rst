@@ -154,7 +154,7 @@ Planted fault
 -------------
 
 ``tests/faults/comparator_residue_pair_narrow.patch`` enters one residue-path input device of the comparator
-as w=6 instead of w=16. On a patched copy at commit 4d16d27, ``signoff sim signoff/kowhai_radix.toml model --corner
+as w=6 instead of w=16. On a patched copy at commit a3ebe8d, ``signoff sim signoff/kowhai_radix.toml model --corner
 ss_1v62_m40C --samples 0`` reads a residue threshold of -48.9 mV and gives 52.45 dB SNDR, one non-monotonic code
 and 9.0 LSB of DNL, so the sndr row fails. The unpatched tree gives 60.46 dB.
 

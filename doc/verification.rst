@@ -291,7 +291,7 @@ switch that the amplifying bank holds.
      - 1
      - decided (outp 1.62 V)
 
-The run (``signoff sim benches/forced.toml forced --corner ss_1v62_m40C --schematic --samples 0``, commit 4d16d27,
+The run (``signoff sim benches/forced.toml forced --corner ss_1v62_m40C --schematic --samples 0``, commit b9cfc33,
 schematic) reads no mismatch and no bank with both or neither DAC switch closed. The comparator resolved every
 decision before the deadline, all three to 1, so the threshold in this circuit lies more than 1 nV away from the
 offset bench's figure and the forced path was not exercised. A run that finds the threshold in place, for example

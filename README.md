@@ -107,7 +107,7 @@ every pair of gains from 1.90 to 1.96 (up to 2.027).
 
 The project needs `signoff`, the sign-off command installed on this machine. Its last line SIGNOFF PASS alone
 means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs
-ngspice 45 with d_cosim and Icarus Verilog 13, Verilator for lint, Python 3.11 with NumPy and pytest, and the
+ngspice 45 with d_cosim and Icarus Verilog 13, Verilator for lint, Python 3.11 with NumPy and pytest (Matplotlib for the model plots), and the
 SKY130 PDK under `$PDK_ROOT`, Magic for the layout, and KLayout's Python module (`$PYTHON_EXE`) for the layout
 picture.
 
@@ -118,6 +118,8 @@ picture.
 | `make sim BENCH=gain CORNER=ss_1v62_m40C` | one bench at one corner |
 | `make crossings` | the shortest bench of each block at the five crossing corners, outside CI |
 | `make edges` | clkgen's break-before-make margins at tt, ss and ff, which no row holds |
+| `make forced` | applied and recorded decisions with the residue 1 nV from the comparator threshold at ss |
+| `make model-plots` | the model bench at ss, then `doc/model_linearity.png` and `doc/model_spectrum.png` |
 | `make decks` | the gain and settle decks, from `benches/schedule.py` |
 | `make layout` | the multiplying stage's GDS in build/gds, from `layout/mdac.tcl` |
 | `make layout-png` | `doc/mdac_layout.png` from that GDS |
