@@ -73,10 +73,10 @@ layout-png: layout
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-# signoff sim exits non-zero while a row of the bench has no figure (model_diff_lsb until the model exists)
+# signoff sim exits non-zero when a row of the bench misses or has no figure
 convert: rtl
 	signoff sim $(SIGNOFF_CONFIG) convert --corner $(CORNER) --schematic --samples 0; status=$$?; \
-	sed -n '/^level (V)/,/^code_error_lsb/p' build/signoff/kowhai_radix.sim.convert/spec/convert/$(CORNER)/command.log; \
+	sed -n '/^level (V)/,/^model_diff_lsb/p' build/signoff/kowhai_radix.sim.convert/spec/convert/$(CORNER)/command.log; \
 	exit $$status
 
 sim: rtl

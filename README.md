@@ -37,7 +37,7 @@ The table is written by `doc/results.py` from the `values.csv` of a whole `signo
 `signoff/kowhai_radix.toml` and of `signoff/mdac.toml`, and names that run. The multiplying stage is drawn
 (`layout/`, `doc/layout.rst`), and every bench that holds it simulates its extracted netlist (Magic, C only).
 The other blocks are still the hand-written schematics, so the netlist column says which is which. The model
-is not built. A row without a figure, or not met, is listed in `signoff/pending` with its reason. The corners,
+rows come from the real-number model fed by block simulations of the same run. A row without a figure, or not met, is listed in `signoff/pending` with its reason. The corners,
 the crossings and the CPU time of each bench are in `doc/verification.rst`.
 
 <!-- results table: written by doc/results.py from a signoff run; do not edit by hand -->
@@ -128,8 +128,7 @@ picture.
 | `make layout-png` | `doc/mdac_layout.png` from that GDS |
 | `bash .ci/run` | everything CI runs: build, tests, and `signoff run` of every configuration |
 
-`make convert` ends with make's error status while a row of the convert bench has no figure. Until the model is
-built, `convert.model_diff_lsb` has none, so the status is non-zero even when every code is within its limit.
+`make convert` ends with make's error status when a row of the convert bench misses its limit or has no figure.
 
 ## Layout of the repository
 
