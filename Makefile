@@ -100,6 +100,7 @@ edges:
 # a decision 1 nV from the comparator threshold at ss, applied against recorded; figures go to doc/verification.rst
 forced:
 	signoff sim benches/forced.toml forced --corner ss_1v62_m40C --schematic --samples 0
+	signoff sim benches/forced.toml late --corner ss_1v62_m40C --schematic --samples 0
 
 # linearity and spectrum of the model at ss for doc/model.rst, from a model bench run
 model-plots:

@@ -294,5 +294,37 @@ switch that the amplifying bank holds.
 The run (``signoff sim benches/forced.toml forced --corner ss_1v62_m40C --schematic --samples 0``, commit b9cfc33,
 schematic) reads no mismatch and no bank with both or neither DAC switch closed. The comparator resolved every
 decision before the deadline, all three to 1, so the threshold in this circuit lies more than 1 nV away from the
-offset bench's figure and the forced path was not exercised. A run that finds the threshold in place, for example
-by a servo inside the same deck, is still open.
+offset bench's figure, and a 1 nV residue does not reach the deadline undecided.
+
+``benches/late.sp`` (also run by ``make forced``) therefore drives clkgen's comparator inputs from kit cells
+instead of the comparator, so that a decision arrives after the deadline. The comparator outputs start at 1,
+flip to 0 100 ns after the rising edge of cycle 1, hold 0 through cycle 2, and flip to 1 100 ns after the rising
+edge of cycle 3. The deadline is 40 ns after the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Comparator at the deadline
+     - Comparator at the falling edge
+     - Applied
+     - Recorded
+   * - 1
+     - 1
+     - 0
+     - 1
+     - 1
+   * - 2
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 3
+     - 0
+     - 1
+     - 0
+     - 0
+
+The run (``signoff sim benches/forced.toml late --corner ss_1v62_m40C --schematic --samples 0``, schematic)
+reads no mismatch between applied and recorded decisions, no late flip taken into the DAC and no bank with both
+or neither DAC switch closed. The logic bench holds the same case on the RTL and the model.
