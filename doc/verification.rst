@@ -326,5 +326,5 @@ edge of cycle 3. The deadline is 40 ns after the edge.
      - 0
 
 The run (``signoff sim benches/forced.toml late --corner ss_1v62_m40C --schematic --samples 0``, schematic)
-reads no mismatch between applied and recorded decisions, no late flip taken into the DAC and no bank with both
+at commit 2786e03 reads no mismatch between applied and recorded decisions, no late flip taken into the DAC and no bank with both
 or neither DAC switch closed. The logic bench holds the same case on the RTL and the model.
