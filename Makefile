@@ -9,9 +9,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSING_CORNERS := ss_1v62_85C ff_1v62_85C ff_1v98_m40C ss_1v62_m40C_rclow ff_1v98_85C_rchigh
 CROSSING_BENCHES := offset startup loop edges
 
-.PHONY: all rtl netlists decks layout layout-png test convert signoff sim crossings edges clean
+include flow/logic.mk
 
-all: rtl netlists decks layout
+.PHONY: all rtl netlists gates decks layout layout-png test convert signoff sim crossings edges flow clean
+
+all: rtl netlists gates decks layout
 
 rtl: build/rtl/cosim.vvp
 
@@ -24,6 +26,17 @@ netlists: spice/capbank.spice
 
 spice/capbank.spice: spice/capbank.py
 	$(PYTHON) spice/capbank.py
+
+# the logic as kit cells for the supply bench: seq, correct and recon on the switched rail
+gates: build/netlist/logic.spice
+
+build/netlist/logic.v: $(LOGIC_SOURCES) flow/logic.mk flow/netlist.tcl
+	mkdir -p build/netlist
+	TMPDIR=/tmp NETLIST_TOP=$(LOGIC_TOP) NETLIST_SOURCES="$(LOGIC_SOURCES)" NETLIST_OUT=$@ \
+	    yosys -q -l build/netlist/logic.log -c flow/netlist.tcl
+
+build/netlist/logic.spice: build/netlist/logic.v flow/spice.py
+	$(PYTHON) flow/spice.py $< $@ --name logic_cells
 
 decks: benches/gain.sp benches/settle.sp
 
@@ -70,6 +83,10 @@ edges:
 	for corner in $(EDGE_CORNERS); do \
 	    signoff sim benches/edges.toml edges --corner $$corner --schematic --samples 0 || exit 1; \
 	done
+
+# the stock OpenROAD flow on the logic, timed at the slow and fast libraries; work folder build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)

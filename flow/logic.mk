@@ -1,0 +1,2 @@
+LOGIC_TOP = seq
+LOGIC_SOURCES = rtl/seq.sv
