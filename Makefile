@@ -27,16 +27,16 @@ netlists: spice/capbank.spice
 spice/capbank.spice: spice/capbank.py
 	$(PYTHON) spice/capbank.py
 
-# the logic as kit cells for the supply bench: seq, correct and recon on the switched rail
+# the logic as kit cells for the supply bench: seq, correct and recon on the switched rail, isolate always on
 gates: build/netlist/logic.spice
 
 build/netlist/logic.v: $(LOGIC_SOURCES) flow/logic.mk flow/netlist.tcl
 	mkdir -p build/netlist
-	TMPDIR=/tmp NETLIST_TOP=$(LOGIC_TOP) NETLIST_SOURCES="$(LOGIC_SOURCES)" NETLIST_OUT=$@ \
+	TMPDIR=/tmp NETLIST_TOP=$(LOGIC_TOP) NETLIST_ALWAYS_ON="$(ALWAYS_ON)" NETLIST_SOURCES="$(LOGIC_SOURCES)" NETLIST_OUT=$@ \
 	    yosys -q -l build/netlist/logic.log -c flow/netlist.tcl
 
 build/netlist/logic.spice: build/netlist/logic.v flow/spice.py
-	$(PYTHON) flow/spice.py $< $@ --name logic_cells
+	$(PYTHON) flow/spice.py $< $@ --top $(LOGIC_TOP) --always-on $(ALWAYS_ON)
 
 decks: benches/gain.sp benches/settle.sp
 

@@ -1,5 +1,6 @@
 supply current of the synthesized logic, converting and powered down
-* kit cells on the switched rail behind the logic header; one conversion in cycles 3 to 16, its tail, then sleep
+* seq, correct and recon as kit cells on the switched rail behind the logic header, isolate on vdd
+* one conversion in cycles 3 to 16, its reconstruction in the tail, then sleep
 .include $ROOT/build/netlist/logic.spice
 
 * kit flip-flops hold about 2 fC on their internal nodes, below the default charge tolerance
@@ -44,9 +45,12 @@ xdhaltb lhalt_b 0 0 vdrive vdrive lhalt sky130_fd_sc_hd__inv_1
 xddec dec_in 0 0 vdrive vdrive dec_b sky130_fd_sc_hd__inv_1
 xddecb dec_b 0 0 vdrive vdrive dec sky130_fd_sc_hd__inv_1
 
-* the synthesized logic
-xlogic lclk lrst_n lstart lhalt dec samp_in amp_a amp_b sel busy
-+ raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 valid vddl 0 logic_cells
+* the synthesized logic, radix words at 1.95 (unsigned 2.14, 0x7ccd) tied to the pins
+xlogic lclk lrst_n lstart lhalt dec
++ 0 vdrive vdrive vdrive vdrive vdrive 0 0 vdrive vdrive 0 0 vdrive vdrive 0 vdrive
++ 0 vdrive vdrive vdrive vdrive vdrive 0 0 vdrive vdrive 0 0 vdrive vdrive 0 vdrive
++ samp_in amp_a amp_b sel busy raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vddl vdd 0 adc_logic_cells
 
 * loads of clkgen's mode latches and the outputs' wiring
 cl_samp_in samp_in 0 5f

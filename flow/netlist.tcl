@@ -9,7 +9,13 @@ foreach cell {lpflow_* probe_p_8 probec_p_8} {
 }
 
 read_liberty -lib $liberty
-read_slang --top $top {*}$::env(NETLIST_SOURCES)
+read_slang --keep-hierarchy --top $top {*}$::env(NETLIST_SOURCES)
+
+# the always-on modules stay apart, so their cells can sit on their own rail
+hierarchy -top $top
+foreach module $::env(NETLIST_ALWAYS_ON) {
+    setattr -mod -set keep_hierarchy 1 "$module\$*"
+}
 synth -top $top -flatten
 dfflibmap -liberty $liberty {*}$avoid
 abc -liberty $liberty {*}$avoid

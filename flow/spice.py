@@ -12,6 +12,7 @@ POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 MODULE = re.compile(r"^\s*module\s+(\S+)\s*\((.*?)\);", re.S | re.M)
 DECLARATION = re.compile(r"^\s*(input|output|inout)\s+(?:\[(\d+):(\d+)\]\s+)?(\\\S+\s|\S+?)\s*;", re.M)
+WIRE = re.compile(r"^\s*wire\s+(?:\[(\d+):(\d+)\]\s+)?(\\\S+\s|\S+?)\s*;", re.M)
 INSTANCE = re.compile(r"^\s*(\S+)\s+(\\\S+\s|\S+)\s*\((.*?)\);", re.S | re.M)
 CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]*)\s*\)")
 KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule"}
@@ -23,7 +24,7 @@ def node(name):
     if not name or re.match(r"^\d+'[bh]", name):
         raise ValueError(f"net {name!r} is not a named net")
     name = re.sub(r"[^A-Za-z0-9_]", "_", re.sub(r"\[(\d+)\]$", r"_\1", name)).lower()
-    if name in ("vdd", "vss"):
+    if name in ("vdd", "vdd_on", "vss"):
         raise ValueError(f"net {name} would join a supply")
     return name
 
@@ -38,59 +39,112 @@ def kit_pins(path=KIT_CELLS):
     return pins
 
 
-def convert(verilog, name, pins):
-    """The subcircuit's lines: ports in declaration order, buses from the top bit down, then vdd and vss."""
-    modules = MODULE.findall(verilog)
-    if len(modules) != 1:
-        raise ValueError(f"the netlist holds {len(modules)} modules, not one")
+def bits(name, high, low):
+    if not high:
+        return [node(name)]
+    step = -1 if int(high) >= int(low) else 1
+    return [node(f"{name.strip()}[{bit}]") for bit in range(int(high), int(low) + step, step)]
+
+
+def expand(expression, wires):
+    """The nodes of a connection: a net, a bit, a slice, a whole vector or a concatenation of them."""
+    expression = expression.strip()
+    if expression.startswith("{") and expression.endswith("}"):
+        return [bit for part in expression[1:-1].split(",") for bit in expand(part, wires)]
+    whole = expression.lstrip("\\").strip()
+    if whole in wires:
+        return wires[whole]
+    match = re.match(r"^(\S+)\[(\d+):(\d+)\]$", whole)
+    if match and match[1] in wires:
+        return bits(match[1], match[2], match[3])
+    return [node(expression)]
+
+
+def parse(verilog):
+    """Each module's name, ports (nodes in declaration order, by port name), wire widths and body."""
     if re.search(r"^\s*assign\b", verilog, re.M):
         raise ValueError("the netlist holds an assign; map aliases to buffers first")
-    body = verilog[verilog.index(";", verilog.index(modules[0][1])) + 1:verilog.rindex("endmodule")]
+    modules = {}
+    for match in MODULE.finditer(verilog):
+        name = match[1].lstrip("\\")
+        body = verilog[match.end():verilog.index("endmodule", match.end())]
+        ports, wires = {}, {}
+        for _, high, low, port in DECLARATION.findall(body):
+            ports[port.strip().lstrip("\\")] = bits(port, high, low)
+        for high, low, wire in WIRE.findall(body):
+            wires[wire.strip().lstrip("\\")] = bits(wire, high, low)
+        modules[name] = (ports, wires, body)
+    if not modules:
+        raise ValueError("the netlist holds no module")
+    return modules
 
-    ports = []
-    for _, high, low, port in DECLARATION.findall(body):
-        if high:
-            step = -1 if int(high) >= int(low) else 1
-            ports += [node(f"{port}[{bit}]") for bit in range(int(high), int(low) + step, step)]
-        else:
-            ports.append(node(port))
-    if not ports or len(set(ports)) != len(ports):
-        raise ValueError("the netlist has no ports, or two that map to one node")
 
-    lines, count = [f".subckt {name} {' '.join(ports)} vdd vss"], 0
+def subcircuit(name, module, modules, pins, always_on):
+    ports, wires, body = module
+    nodes = [bit for port in ports.values() for bit in port]
+    if not nodes or len(set(nodes)) != len(nodes):
+        raise ValueError(f"{name} has no ports, or two that map to one node")
+    lines, count = [f".subckt {node(name)}_cells {' '.join(nodes)} vdd vdd_on vss"], 0
     for cell, instance, connections in INSTANCE.findall(body):
         if cell in KEYWORDS:
             continue
-        if cell not in pins:
-            raise ValueError(f"cell {cell} is not in the kit's SPICE library")
-        nets = {pin: node(net) if net.strip() else None for pin, net in CONNECTION.findall(connections)}
         label = node(instance)
-        nodes = []
-        for pin in pins[cell]:
-            if pin in POWER_PINS:
-                nodes.append(POWER_PINS[pin])
-            elif nets.get(pin):
-                nodes.append(nets.pop(pin))
-            else:
-                nets.pop(pin, None)
-                nodes.append(f"open_{label}_{pin.lower()}")
+        nets = {pin: expression for pin, expression in CONNECTION.findall(connections)}
+        child = cell.lstrip("\\")
+        if child in modules:
+            inner = modules[child][0]
+            row = []
+            for pin, port in inner.items():
+                connected = expand(nets.pop(pin), wires) if nets.get(pin, "").strip() else \
+                    [f"open_{label}_{pin}_{index}" for index in range(len(port))]
+                if len(connected) != len(port):
+                    raise ValueError(f"{instance}.{pin} joins {len(connected)} nets to {len(port)} bits")
+                row += connected
+            supply = "vdd_on vdd_on" if child.split("$")[0] in always_on else "vdd vdd_on"
+            lines.append(f"x{label} {' '.join(row)} {supply} vss {node(child)}_cells")
+        elif cell in pins:
+            row = []
+            for pin in pins[cell]:
+                if pin in POWER_PINS:
+                    row.append(POWER_PINS[pin])
+                elif nets.get(pin, "").strip():
+                    row += expand(nets.pop(pin), wires)
+                else:
+                    nets.pop(pin, None)
+                    row.append(f"open_{label}_{pin.lower()}")
+            lines.append(f"x{label} {' '.join(row)} {cell}")
+        else:
+            raise ValueError(f"cell {cell} is not in the kit's SPICE library")
         if nets:
-            raise ValueError(f"{instance} ({cell}) connects pins the kit cell lacks: {', '.join(nets)}")
-        lines.append(f"x{label} {' '.join(nodes)} {cell}")
+            raise ValueError(f"{instance} ({cell}) connects pins that it lacks: {', '.join(nets)}")
         count += 1
     if not count:
-        raise ValueError("the netlist holds no cell")
-    return lines + [f".ends {name}"], count
+        raise ValueError(f"{name} holds no cell")
+    return lines + [f".ends {node(name)}_cells"], count
+
+
+def convert(verilog, top, pins, always_on=()):
+    """Subcircuits NAME_cells for the top and its modules; cells on vdd, always-on modules on vdd_on."""
+    modules = parse(verilog)
+    if top not in modules:
+        raise ValueError(f"the netlist has no module {top}")
+    lines, total = [], 0
+    for name, module in modules.items():
+        body, count = subcircuit(name, module, modules, pins, always_on)
+        lines += body
+        total += count
+    return lines, total
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("verilog", type=Path)
     parser.add_argument("spice", type=Path)
-    parser.add_argument("--name", required=True)
+    parser.add_argument("--top", required=True)
+    parser.add_argument("--always-on", nargs="*", default=[])
     arguments = parser.parse_args()
     try:
-        lines, count = convert(arguments.verilog.read_text(), arguments.name, kit_pins())
+        lines, count = convert(arguments.verilog.read_text(), arguments.top, kit_pins(), arguments.always_on)
     except ValueError as error:
         sys.exit(f"{arguments.verilog}: {error}")
     arguments.spice.write_text(f"* generated by flow/spice.py from {arguments.verilog.name}, {count} kit cells\n"

@@ -79,21 +79,55 @@ def test_worst_is_the_smaller_in_both_orders():
         worst({}, "hold")
 
 
+ISOLATED = VERILOG.replace("  wire _0_;", "  wire _0_;\n  wire [1:0] b;").replace(
+    "endmodule", """  \\hold$top.u_hold  u_hold (
+    .d(a),
+    .y(b)
+  );
+endmodule
+
+module \\hold$top.u_hold (d, y);
+  input [1:0] d;
+  wire [1:0] d;
+  output [1:0] y;
+  wire [1:0] y;
+  sky130_fd_sc_hd__nand2_1 _0_ (
+    .A(d[0]),
+    .B(d[1]),
+    .Y(y[1])
+  );
+  sky130_fd_sc_hd__nand2_1 _1_ (
+    .A(d[1]),
+    .B(d[0]),
+    .Y(y[0])
+  );
+endmodule""")
+
+
 def test_netlist_pins_in_kit_order_with_supplies():
-    lines, count = convert(VERILOG, "top_cells", PINS)
+    lines, count = convert(VERILOG, "top", PINS)
     assert count == 2
-    assert lines[0] == ".subckt top_cells clk a_1 a_0 q vdd vss"
+    assert lines[0] == ".subckt top_cells clk a_1 a_0 q vdd vdd_on vss"
     assert lines[1] == "x_1_ a_1 a_0 vss vss vdd vdd _0_ sky130_fd_sc_hd__nand2_1"
     assert lines[2] == "xq__dff_ clk _0_ a_0 vss vss vdd vdd q sky130_fd_sc_hd__dfrtn_1"
     assert lines[-1] == ".ends top_cells"
 
 
+def test_always_on_module_takes_the_other_rail():
+    lines, count = convert(ISOLATED, "top", PINS, ["hold"])
+    assert count == 5
+    assert "xu_hold a_1 a_0 b_1 b_0 vdd_on vdd_on vss hold_top_u_hold_cells" in lines
+    assert ".subckt hold_top_u_hold_cells d_1 d_0 y_1 y_0 vdd vdd_on vss" in lines
+    lines, _ = convert(ISOLATED, "top", PINS)
+    assert "xu_hold a_1 a_0 b_1 b_0 vdd vdd_on vss hold_top_u_hold_cells" in lines
+
+
 @pytest.mark.parametrize("text", ["", VERILOG.replace("nand2_1", "nand9_1"), VERILOG.replace(".Y(_0_)", ".Y(_0_),\n    .Z(x)"),
                                   VERILOG.replace("  wire _0_;", "  assign q = clk;"),
-                                  VERILOG.replace(".B(a[0])", ".B(1'b0)")])
+                                  VERILOG.replace(".B(a[0])", ".B(1'b0)"), ISOLATED.replace(".d(a)", ".d(clk)")])
 def test_garbled_netlist_fails(text):
     with pytest.raises(ValueError):
-        convert(text, "top_cells", PINS)
+        convert(text, "top", PINS)
 
 
 def test_supply_names_are_refused():
