@@ -111,5 +111,6 @@ Cost of the logic deck
 
 The logic deck is too slow for CI as it stands. With the 3,260-cell netlist, a cut-down copy of
 ``benches/logic_supply.sp`` that stopped at 1.5 us (tt_1v80_27C, one core, commit e5d4972) had not finished
-after 19 CPU-minutes and held 6.4 GB, so the whole 30 us deck would take hours. With ``seq`` alone (98 cells)
+after 19 CPU-minutes and held 6.4 GB, so the whole 30 us deck would take hours. A 6 us copy held in power-down from the start (ff_1v98_85C, sleep
+and pd high, nothing switching) had not finished after 23 CPU-minutes either. With ``seq`` alone (98 cells)
 the whole deck took 217 s. No figure of ``supply`` with the synthesized logic has been measured yet.
