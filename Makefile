@@ -9,7 +9,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSING_CORNERS := ss_1v62_85C ff_1v62_85C ff_1v98_m40C ss_1v62_m40C_rclow ff_1v98_85C_rchigh
 CROSSING_BENCHES := offset startup loop edges
 
-.PHONY: all rtl lint synth logic logic-cases netlists decks layout layout-png test convert signoff sim crossings edges forced model-plots clean
+include flow/logic.mk
+
+.PHONY: all rtl lint synth logic logic-cases netlists gates decks layout layout-png test convert signoff sim crossings edges forced model-plots flow supply-logic clean
 
 all: rtl synth netlists decks layout
 
@@ -50,6 +52,17 @@ netlists: spice/capbank.spice
 
 spice/capbank.spice: spice/capbank.py
 	$(PYTHON) spice/capbank.py
+
+# the logic as kit cells for the supply bench: seq, correct and recon on the switched rail, isolate always on
+gates: build/netlist/logic.spice
+
+build/netlist/logic.v: $(LOGIC_SOURCES) flow/logic.mk flow/netlist.tcl
+	mkdir -p build/netlist
+	TMPDIR=/tmp NETLIST_TOP=$(LOGIC_TOP) NETLIST_ALWAYS_ON="$(ALWAYS_ON)" NETLIST_SOURCES="$(LOGIC_SOURCES)" NETLIST_OUT=$@ \
+	    yosys -q -l build/netlist/logic.log -c flow/netlist.tcl
+
+build/netlist/logic.spice: build/netlist/logic.v flow/spice.py
+	$(PYTHON) flow/spice.py $< $@ --top $(LOGIC_TOP) --always-on $(ALWAYS_ON)
 
 decks: benches/gain.sp benches/settle.sp
 
@@ -106,6 +119,14 @@ forced:
 model-plots:
 	signoff sim $(SIGNOFF_CONFIG) model --corner ss_1v62_m40C --samples 0
 	$(PYTHON) doc/model_plots.py build/signoff/kowhai_radix.sim.model/spec/model/ss_1v62_m40C
+
+# the stock OpenROAD flow on the logic, timed at the slow and fast libraries; work folder build/flow
+flow:
+	$(PYTHON) flow/run.py
+
+# supply with the synthesized logic as kit cells beside the converter; hours of CPU, so outside CI
+supply-logic: all gates
+	signoff sim benches/supply_logic.toml supply --corner $(CORNER) --samples 0
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)

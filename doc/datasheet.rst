@@ -1,0 +1,243 @@
+kowhai-radix datasheet
+======================
+
+kowhai-radix is a 10-bit, 100 kS/s cyclic (algorithmic) analog-to-digital converter for SKY130, meant for the
+readout channel of a duty-cycled sensor chip. It wakes, converts and powers down between frames. One fully
+differential flip-around stage resolves one bit per cycle of a 1.4 MHz clock with a nominal residue gain of
+1.95, and twelve decisions make a raw word. The logic corrects the word for the non-monotonic transitions of a
+sub-radix converter, reconstructs it with the measured gains of the stage's two capacitor banks (the
+equal-radix technique) and requantizes it to a 10-bit code.
+
+Features
+--------
+
+- 10-bit code from 12 decisions, 14 clock cycles a conversion, 100 kS/s at 1.4 MHz
+- ±0.8 V differential full scale at 0.8 V common mode, references 1.2 V and 0.4 V
+- 1.62 to 1.98 V supply, −40 to 85 °C
+- no trim: the bank gains are measured once and loaded as two radix words, and the redundancy of a gain below 2
+  absorbs comparator and amplifier offsets up to 16.3 mV
+- power-down below 1 µA at 85 °C and the fast corner, with the logic on a switched rail behind a high-Vt header
+- hand-written transistor-level SPICE from SKY130 devices, the multiplying stage drawn in Magic and extracted,
+  synthesisable SystemVerilog logic taken through the stock OpenROAD flow
+
+Block diagram
+-------------
+
+::
+
+               vrefp vrefn vcm                              ga[15:0] gb[15:0]
+                  |    |    |                                     |
+    vinp ---+-----+----+----+-----------------+          +-----------------+
+    vinn ---|  mdac: bank A 19:20, bank B 19:20|  res     |   logic (SV)    |-- code[9:0], valid
+       |    |  TG switches, SC CMFB, OTA       |--+       | seq, correct,   |-- raw[11:0]
+       |    +--------+-----------+-------------+  |       | recon, isolate  |
+       |             | ibias     | switch controls|       +--------^--------+
+       |        +----+---+  +----+-----+   +------+------+         | mode, busy    | applied decision
+       |        |  bias  |  |  clkgen  |<--| comparator  |         |               |
+       |        +--------+  +----+-----+   +-------------+         +---------------+
+       +---------------------------------->  (vin pair)      logic rail behind a high-Vt header
+                    pd          clk, pd, start, rst_n
+
+The multiplying stage (mdac) holds a folded-cascode OTA with NMOS inputs, switched-capacitor common-mode
+feedback, low-Vt transmission-gate switches and two identical banks of cap_mim_m3_1 units, each with
+Cs = 19 and Cf = 20 units in a common-centroid array with a dummy ring. While one bank amplifies, the other
+samples its output, so the OTA never waits for a sampling phase. The comparator is a StrongARM latch with an
+input multiplexer, so the first decision comes straight from the input while bank A samples. The bias is a
+beta multiplier on res_high_po with a start-up circuit and power-down clamps. clkgen makes the non-overlapping
+switch phases, strobes the comparator, latches the decision that the DAC applied (forcing one if the comparator
+is still undecided) and isolates the logic's outputs in power-down.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vinp, vinn
+     - in
+     - Differential input, 0.8 V common mode, ±0.8 V full scale, sampled on bank A in cycle 0
+   * - vrefp, vrefn, vcm
+     - in
+     - References 1.2 V and 0.4 V and the common mode 0.8 V, from low-impedance sources
+   * - clk
+     - in
+     - 1.4 MHz conversion clock, 14 cycles a conversion
+   * - start
+     - in
+     - Sampled at the falling clock edge; held high, conversions run back to back
+   * - pd
+     - in
+     - Power-down, active high
+   * - rst_n
+     - in
+     - Reset of the always-on flip-flops, active low
+   * - ga[15:0], gb[15:0]
+     - in
+     - Radix words of bank A and bank B, unsigned 2.14
+   * - code[9:0]
+     - out
+     - Output code, held at 0 in power-down
+   * - valid
+     - out
+     - High for one cycle when code changes, held low in power-down
+   * - raw[11:0]
+     - out
+     - The last raw word, d1 in bit 11
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+
+Operation
+---------
+
+A conversion starts at the rising clock edge that follows a falling edge with start high. In cycle 0 bank A
+samples the input while the comparator takes the first decision from the input itself. Cycles 1 to 11 amplify
+the residue, bank A in odd and bank B in even cycles, each giving r = g·r' − k·d·Vref with Vref = 0.8 V and
+k = g − 1 of that bank. The twelfth decision is applied at the start of cycle 12, and the raw word is ready at
+the falling edge of cycle 12. Cycles 12 and 13 clear both banks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Bank A
+     - Bank B
+     - OTA
+     - Comparator at the end of the cycle
+   * - 0
+     - samples vin
+     - cleared
+     - reset
+     - d1 from vin
+   * - 1 to 11
+     - amplifies when odd, samples when even
+     - amplifies when even, samples when odd
+     - amplify
+     - d(c+1) from the residue
+   * - 12, 13
+     - cleared
+     - cleared
+     - reset
+     - none
+
+The logic subtracts one from the raw word when it holds a run of n0 ones and adds one when it holds a run of n0
+zeros, which swaps the two codes around each non-monotonic transition. n0 is the smallest k with
+g^k > 1/(2 − g) for the mean g of the two radix words, so n0 = 5 at 1.95 and 4 at 1.90. The corrected word is
+reconstructed in Horner form, D = D·w + d', with wa for the decisions that follow a bank A step and wb for those
+that follow a bank B step, and requantized to floor(1024·D/S), clipped to 0 to 1023, where S is the full-scale
+sum of the weights. The reconstruction runs during the next conversion, so code and valid follow their raw word
+one conversion later. After the last conversion the clock must keep running for 13 more cycles, until busy falls.
+
+Radix words
+~~~~~~~~~~~
+
+The radix words are loaded as unsigned 2.14 numbers. In the normal mode they are the measured bank gains ga
+and gb themselves, and the weight of each decision is the product of the gains of the amplify steps that
+follow it. In the second mode they are ga(gb − 1)/(ga − 1) and gb(ga − 1)/(gb − 1), which makes the Horner form
+exact for a flip-around stage whose DAC step is its gain less one. The format holds these words for every pair of
+gains from 1.90 to 1.96 (up to 2.027). The gains are found from a slow input ramp by least squares
+(``kowhai.estimate_radix``).
+
+.. radix mode: written from the model run
+
+Power-down and wake
+~~~~~~~~~~~~~~~~~~~
+
+While pd is high the bias, OTA and comparator are off, and every switch is open except the clamps that hold the
+bank plates and the common-mode feedback capacitors at vcm and the OTA reset. The logic rail stays on until busy
+falls, then the header opens and the logic loses its state, while code and valid are held at 0 by the
+isolation stage on the always-on rail. pd raised in the middle of a conversion drops that conversion. After pd
+falls, the logic leaves reset at the second rising clock edge and the common-mode feedback preset ends at the
+third. A conversion may start 5 µs after pd falls, and its code then lies within the wake row's limit of its
+settled value.
+
+Electrical characteristics
+--------------------------
+
+The table is written by ``doc/results.py`` from the same signoff run as the README's results table, and holds
+the same figures. Typical is the figure at tt_1v80_27C, worst is the one nearest its limit over the three
+corners (and the mismatch samples where the row has them). The netlist column says whether the figure comes
+from the model, the schematic or the extracted stage.
+
+.. characteristics table: written by doc/results.py from a signoff run; do not edit by hand
+
+.. end of characteristics table
+
+Mismatch spread
+~~~~~~~~~~~~~~~
+
+Mismatch runs use the kit's statistical models of the MOS devices and of cap_mim_m3_1, with fixed seeds: 16
+samples of the gain bench and 30 of the comparator offset bench at each corner.
+
+.. mismatch table: written by doc/results.py from a signoff run; do not edit by hand
+
+.. end of mismatch table
+
+.. image:: gain_corners.png
+   :width: 70%
+
+Linearity and noise
+~~~~~~~~~~~~~~~~~~~
+
+.. linearity: written from the model run
+
+Layout
+------
+
+.. image:: mdac_layout.png
+   :width: 100%
+
+The multiplying stage is drawn by ``layout/mdac.tcl`` from the kit's Magic generators and covers 0.080 mm²
+(622.6 µm by 128.8 µm). Both banks use the same array and switch cells, mirrored about the amplifier, so their
+top-plate wiring is equal in the extraction. The comparator, bias and clkgen are not drawn, so the figures of
+every row hold the extracted stage with the other blocks as schematics. ``doc/layout.rst`` has the floorplan
+and the extracted plate capacitances.
+
+.. logic area: written from the flow run
+
+From the ideal converter to SKY130
+----------------------------------
+
+The radix-based cyclic converter of Márkus and Kollár ("On the Monotonicity and Linearity of Ideal Radix-based
+A/D Converters", Sec. II) assumes an ideal stage. Its move to this process changed the following, each for the
+reason given.
+
+Supply
+   The core devices allow 1.62 to 1.98 V, so a 1.6 V differential full scale leaves the OTA and the switches
+   little headroom at the slow corner. The top plates and OTA inputs sit at vrefp (1.2 V) rather than at the
+   common mode, to give the NMOS input pair its headroom at 1.62 V and −40 °C.
+
+Switches
+   At the slow corner both halves of a standard transmission gate are near threshold at mid-rail, so every
+   switch is a gate of low-Vt devices sized by its role, which avoids a bootstrapped gate drive and its charge
+   pump. ``doc/switches.rst`` has the sizes and on-resistances.
+
+Devices
+   A folded cascode with NMOS inputs gives the stage 66 dB of gain over the output swing at the slow corner,
+   enough for a residue gain error well inside the 1.90 to 1.96 window. The bias runs on res_high_po because
+   res_xhigh_po loses its temperature coefficient in ngspice. The logic sits on a rail behind a high-Vt header
+   because the synthesized logic alone would leak microamps at 85 °C and the fast corner.
+
+Capacitors
+   The banks use cap_mim_m3_1 units of 4 µm by 4 µm (about 33 fF), one instance each so that every unit has its
+   own mismatch, in a 19:20 common-centroid array. The ratio sets g = 1 + Cs/Cf = 1.95 and k = g − 1.
+
+What the radix correction buys
+   A gain below 2 gives each decision a redundancy of Vref·(2 − g)/g, 16.3 mV at g = 1.96, which absorbs the
+   untrimmed StrongARM offset and the OTA offset. Capacitor mismatch and the OTA's finite gain only move the two
+   bank gains, which are measured and loaded as radix words, so no calibration DAC or trim is needed. The cost is
+   a non-monotonic transition at every run of n0 equal decisions, which the correction of the raw word removes,
+   and a DNL floor of the ideal sub-radix converter that the correction raises to about 0.62 LSB at g = 1.95.
+
+Verification
+------------
+
+Every figure above comes from ``signoff run signoff/kowhai_radix.toml`` and ``signoff run signoff/mdac.toml``
+as CI runs them (``.ci/run``). Only the last line SIGNOFF PASS of that command means signed off. What is not met
+is listed with its reason in ``signoff/pending``, which CI prints. ``doc/verification.rst`` describes the benches,
+the crossing corners and the CPU time, and ``doc/design_review.rst`` the design review and the run that covers
+each finding.
