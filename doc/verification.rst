@@ -37,14 +37,29 @@ Benches
      - bias loaded by the OTA
      - Time to settle after a supply ramp and after pd release; ibias must end within 8 to 12 uA.
    * - ``convert``
-     - whole converter, logic in Icarus through d_cosim, and the ``gain`` deck
-     - Codes of six DC levels against ideal codes, with that corner's measured bank gains.
+     - whole converter, logic in Icarus through d_cosim; the ``gain``, ``settle`` and ``offset`` decks; the
+       model
+     - Codes of six DC levels against ideal codes, with that corner's measured bank gains, and the model's codes
+       on the same levels with that corner's parameters.
    * - ``wake``
      - whole converter from a powered-down state with every node at 0 V, and the ``gain`` deck
      - A conversion starting 4.99 us after pd release against a second one of the same level.
    * - ``supply``
-     - whole converter
-     - Supply current converting and after power-down.
+     - whole converter, logic in Icarus
+     - Supply current converting and after power-down (the synthesized logic is not included, see
+       ``doc/flow.rst``).
+   * - ``model``
+     - ``gain``, ``settle``, ``offset`` and ``noise`` decks, then the real-number model with the RTL
+     - Radix estimation from a ramp, DNL and non-monotonic codes on a 40 uV ramp, SNDR of a coherent sine with
+       the noise estimate added (``doc/model.rst``).
+   * - ``logic``
+     - RTL and model in Icarus
+     - Codes of the RTL against the bit-exact Python model over a fine ramp, random words, a late decision and
+       power-down cuts, and unknown outputs after reset (``doc/logic.rst``).
+   * - ``flow``
+     - the logic through the stock sky130hd OpenROAD flow
+     - Routing violations and the worst setup and hold slack at the slow and fast libraries with a 5 % derate
+       (``doc/flow.rst``).
 
 CPU time
 --------
