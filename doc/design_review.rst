@@ -26,8 +26,9 @@ First review
        that holds both runs keeps its value.
      - ``tests/test_monotonic_scan.py`` (ideal converter, g from 1.900 to 1.960, unequal banks, 5 uV ramp
        steps); ``model.nonmono_codes`` on a fine ramp; logic bench of ``correct.sv``.
-     - Python scan exists: 0 codes from 1.908 to 1.960, 1 at 1.900 and at 1.904 (listed misses). The model
-       and ``correct.sv`` are not built.
+     - Python scan: 0 codes from 1.908 to 1.960, 1 at 1.900 and at 1.904 (listed misses). ``model`` at
+       ss_1v62_m40C: 0 non-monotonic codes on the extracted stage's parameters. The logic bench checks
+       ``correct.sv`` against the Python model. See the results table.
    * - F2
      - Power-down current counts only the analog blocks, while about 80 flip-flops of logic leak 2 to 6 uA at
        ff, 85 C.
@@ -36,7 +37,9 @@ First review
        clkgen holds every switch control in its power-down state.
      - ``supply.idd_pd_ua`` at ff_1v98_85C with the header and the clkgen core, later with the synthesized
        logic as kit cells.
-     - See signoff/pending.
+     - The header, the clkgen core and the isolation are in the supply deck. The synthesized logic as kit cells
+       (``make supply-logic``) does not finish in hours, so it is listed in signoff/pending. The flow's
+       Liberty leakage of the logic, rail on, is 15.8 uA at ff_100C_1v95 (``doc/flow.rst``).
    * - F3
      - A decision still metastable at the DAC deadline is forced into the DAC while the logic records the
        other bit.
@@ -45,7 +48,9 @@ First review
        only decision the logic reads.
      - Convert level at exact mid-scale (0 V); a comparator and clkgen bench with a 1 nV residue at ss; a logic
        bench case with a late comparator flip.
-     - The convert level exists. The 1 nV bench and the logic case are not built.
+     - All three exist. The 1 nV bench (``benches/forced.sp``) resolves every decision in time, so
+       ``benches/late.sp`` drives clkgen with decisions after the deadline: the applied and recorded bits agree
+       and no late flip is taken (``doc/verification.rst``). The logic bench holds a late flip at 0 V.
    * - F4
      - The SC CMFB capacitors leak to an arbitrary state in a long power-down, and seven refreshes leave
        0.17 V of error at 5 us.
@@ -68,7 +73,8 @@ First review
      - major
      - Budgets of 3.3 mV comparator sigma and 1.5 mV OTA sigma. The gain bench prints each bank's offset.
      - ``gain`` bench mismatch samples with ``offset_a_mv`` and ``offset_b_mv``.
-     - The figures exist; the model does not take them yet.
+     - The model takes each bank's offset and the comparator's threshold of each path at the corner. The
+       model is not run on each mismatch sample.
    * - F7
      - A comparator sigma of 4 mV fails the 30-sample row with 6 % probability per corner.
      - major
@@ -87,7 +93,8 @@ First review
      - minor
      - The stretch row prints as unmet.
      - ``model.dnl_lsb``; ``tests/test_linearity.py`` checks 0.62 LSB on the ideal converter.
-     - The Python check exists. The model is not built.
+     - ``model.dnl_lsb`` at ss_1v62_m40C is 0.898 LSB with the product form on the pins (0.591 LSB with the
+       exact words). The stretch row prints as unmet, as planned.
    * - F10
      - The runs as first planned take 340 CPU-minutes of CI.
      - minor
@@ -172,7 +179,8 @@ reading against the specification and the plan alone.
      - No change. The multiplier for adding decision c is the gain of the bank that applies it, as in
        ``kowhai.reconstruct``. ``recon.sv`` must follow the same order.
      - ``tests/test_monotonic_scan.py``: the words as loaded give no falling code, the swapped words give 1 to 5.
-     - Checked; ``recon.sv`` is not built.
+     - ``recon.sv`` takes wa for odd and wb for even decisions, and the logic bench compares it with
+       ``kowhai.reconstruct``; a copy with the words swapped in the addend gave 5,759 failures.
    * - C3
      - Finite OTA gain makes each bank's DAC step g - eta, not g - 1, so the two-point fit reads bank A high by
        about 2.4 (1 - eta). At 66 dB that is 0.0026 and costs about 3 dB of SNDR.
@@ -187,7 +195,8 @@ reading against the specification and the plan alone.
      - major
      - The sequencer takes pd (``halt``) from always-on clkgen and drops a conversion that pd cuts short.
      - Logic bench case with pd in cycle 5; whole-converter deck with the same.
-     - Fixed in ``seq.sv``; both tests are not built.
+     - Fixed in ``seq.sv``. The logic bench cuts conversions with pd; the whole-converter deck with pd in
+       cycle 5 is not built.
    * - C5
      - busy fell in the cycle in which the result appears, so the rail could drop before the result is read,
        and the logic's outputs are not isolated.
@@ -195,7 +204,7 @@ reading against the specification and the plan alone.
      - busy now stays high one cycle past the reconstruction (13 cycles). Always-on isolation of code, raw and
        valid comes with ``recon.sv``.
      - Logic bench; ``supply`` bench output levels.
-     - Partly fixed; output isolation not built.
+     - Fixed. ``isolate`` holds code and valid on the always-on rail; see P2 for its control.
    * - C6
      - With pd released just before a rising edge, the CMFB preset ends 1.43 us after release, near the bias
        start-up budget, and a start held high begins a conversion then.
@@ -285,7 +294,7 @@ and the measurement code, each with a few short single-thread runs.
      - medium
      - The tail-bias pfets are ``xtb1`` and ``xtb2``.
      - mdac LVS, once drawn.
-     - Renamed. LVS is not built.
+     - Renamed. LVS of the drawn stage matches (``signoff/mdac.toml``).
    * - R8
      - ``ota_rst`` opened 11 ps (ss) before ``a_amp`` closed, both from e3.
      - medium
