@@ -24,6 +24,7 @@ CORNERS = {
 # leakage is read at the hot fast library, as the power-down row sits at ff and 85 C
 LEAKAGE = ("sky130_fd_sc_hd__ff_100C_1v95.lib", "min")
 LEAKAGE_VDD = 1.95
+THREADS = 4
 FIGURES = ["setup_slack_ns", "hold_slack_ns", "slew_violations", "capacitance_violations", "antenna_violations",
            "cells", "cell_area_um2"]
 
@@ -60,8 +61,9 @@ def main():
     shutil.rmtree(work, ignore_errors=True)
     (work / "home").mkdir(parents=True)
 
+    # routing takes most of the flow's time, and in a signoff run the flow is the last bench to start
     run(["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}",
-         f"WORK_HOME={work}", "NUM_CORES=1"], work / "flow.log", work, TMPDIR="/tmp")
+         f"WORK_HOME={work}", f"NUM_CORES={THREADS}"], work / "flow.log", work, TMPDIR="/tmp")
 
     base = "sky130hd/kowhai_logic/base"
     odb = work / "results" / base / "6_final.odb"
