@@ -142,7 +142,8 @@ exact for a flip-around stage whose DAC step is its gain less one. The format ho
 gains from 1.90 to 1.96 (up to 2.027). The gains are found from a slow input ramp by least squares
 (``kowhai.estimate_radix``).
 
-.. radix mode: written from the model run
+The model bench loads the product form of the estimated gains, as the specification defines the weights, and
+also reconstructs the same words with the exact words. ``doc/model.rst`` gives both.
 
 Power-down and wake
 ~~~~~~~~~~~~~~~~~~~
@@ -183,7 +184,20 @@ samples of the gain bench and 30 of the comparator offset bench at each corner.
 Linearity and noise
 ~~~~~~~~~~~~~~~~~~~
 
-.. linearity: written from the model run
+Linearity and SNDR come from the real-number model (``model/``), whose parameters the model bench takes at
+the corner from block simulations of the extracted stage: each bank's gain, DAC step, offset and settling
+error, and the comparator's threshold on each path. The bench estimates the two radix words from a ramp,
+measures DNL and non-monotonic codes on a 40 uV ramp and SNDR on a coherent sine, with the input-referred
+noise added as a separate term. The noise is an estimate from ``.noise`` of the sampling and amplify
+configurations, because ngspice has no periodic noise analysis. The figures are in the characteristics table
+(rows sndr, monotonic and dnl_stretch, at ss_1v62_m40C), and ``doc/model.rst`` has the parameters and the
+noise terms.
+
+.. image:: model_linearity.png
+   :width: 70%
+
+.. image:: model_spectrum.png
+   :width: 70%
 
 Layout
 ------
@@ -197,7 +211,9 @@ top-plate wiring is equal in the extraction. The comparator, bias and clkgen are
 every row hold the extracted stage with the other blocks as schematics. ``doc/layout.rst`` has the floorplan
 and the extracted plate capacitances.
 
-.. logic area: written from the flow run
+The logic is placed and routed by the stock sky130hd OpenROAD flow (``flow/``, ``doc/flow.rst``) for its timing
+rows. Its routed area and cell count are in ``doc/flow.rst``. The comparator, bias, clkgen and the logic are not
+drawn together with the stage, so the IP has no total area yet.
 
 From the ideal converter to SKY130
 ----------------------------------
@@ -217,8 +233,9 @@ Switches
    pump. ``doc/switches.rst`` has the sizes and on-resistances.
 
 Devices
-   A folded cascode with NMOS inputs gives the stage 66 dB of gain over the output swing at the slow corner,
-   enough for a residue gain error well inside the 1.90 to 1.96 window. The bias runs on res_high_po because
+   A folded cascode with NMOS inputs holds the loop gain of the amplify phase above 60 dB over the output swing
+   (``loop.loop_gain_db``, printed at every corner), so finite gain moves each bank's gain by well under a
+   thousandth, inside the 1.90 to 1.96 window. The bias runs on res_high_po because
    res_xhigh_po loses its temperature coefficient in ngspice. The logic sits on a rail behind a high-Vt header
    because the synthesized logic alone would leak microamps at 85 °C and the fast corner.
 

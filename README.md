@@ -27,9 +27,14 @@ drawn in Magic from the kit's device generators by a short Tcl script.
 
 ![The drawn multiplying stage: bank A's array and switches, the amplifier with its reset and common-mode feedback, bank B's switches and array, under the wiring channel](doc/mdac_layout.png) The switches are low-Vt transmission
 gates sized by role, and the bias is a weak-inversion beta multiplier on an n-diffusion resistor, whose current
-stays within 20 % of 10 uA over the supply, temperature and process range. The sequencer is synthesisable
-SystemVerilog. In the whole-converter simulations it runs in Icarus through ngspice's d_cosim, bridged into kit
-standard cells on the switched logic rail.
+stays within 20 % of 10 uA over the supply, temperature and process range. The logic (sequencer, correction,
+reconstruction and output isolation) is synthesisable SystemVerilog, placed and routed by the kit's stock
+OpenROAD flow. In the whole-converter simulations the sequencer runs in Icarus through ngspice's d_cosim,
+bridged into kit standard cells on the switched logic rail. A real-number SystemVerilog model of the stage and
+comparator, around the same RTL, takes its parameters from block simulations at each corner and carries the
+records too long for transistors (radix estimation, linearity, SNDR).
+
+The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
@@ -37,8 +42,9 @@ The table is written by `doc/results.py` from the `values.csv` of a whole `signo
 `signoff/kowhai_radix.toml` and of `signoff/mdac.toml`, and names that run. The multiplying stage is drawn
 (`layout/`, `doc/layout.rst`), and every bench that holds it simulates its extracted netlist (Magic, C only).
 The other blocks are still the hand-written schematics, so the netlist column says which is which. The model
-rows come from the real-number model fed by block simulations of the same run. A row without a figure, or not met, is listed in `signoff/pending` with its reason. The corners,
-the crossings and the CPU time of each bench are in `doc/verification.rst`.
+rows come from the real-number model fed by block simulations of the same run. A row without a figure, or not
+met, is listed in `signoff/pending` with its reason. The corners, the crossings and the CPU time of each bench
+are in `doc/verification.rst`.
 
 <!-- results table: written by doc/results.py from a signoff run; do not edit by hand -->
 
