@@ -14,6 +14,7 @@ from .reconstruct import (
     product_weights,
     reconstruct,
     requantize,
+    run_length,
     to_codes,
     to_word,
 )
@@ -41,6 +42,7 @@ __all__ = [
     "product_weights",
     "reconstruct",
     "requantize",
+    "run_length",
     "scan_ramp",
     "to_codes",
     "to_word",

@@ -1,7 +1,7 @@
 import numpy as np
 
 from .checks import check_gain
-from .correct import correct, n0
+from .correct import correct
 from .words import FULL as FULL_WORD
 from .words import WIDTH, check_words, unpack_bits
 
@@ -73,8 +73,22 @@ def requantize(values, ga, gb, bits=10):
     return np.clip(codes, 0, scale - 1).astype(np.int64)
 
 
+def run_length(wa, wb):
+    """n0 for the radix words on the pins, as the logic takes it.
+
+    The radix a quarter of the way from the smaller word to the larger, (3 min + max) / 4, decides, and n0 lies
+    in 4..7. Equal words give n0 of their radix.
+    """
+    smaller, larger = sorted((check_pin(wa, "wa"), check_pin(wb, "wb")))
+    blend = 0.75 * smaller + 0.25 * larger
+    k = 4
+    while k < 7 and blend**k * (2.0 - blend) <= 1.0:
+        k += 1
+    return k
+
+
 def to_codes(words, ga, gb, corrected=True, bits=10, mode="product"):
-    """Output codes of raw words from bank gains ga and gb, corrected with n0 of their mean.
+    """Output codes of raw words from bank gains ga and gb, corrected with n0 of the radix words.
 
     The product form takes the gains as radix words, as the specification's weights do; mode "exact" takes the
     flip-around words of exact_words.
@@ -86,7 +100,7 @@ def to_codes(words, ga, gb, corrected=True, bits=10, mode="product"):
         raise ValueError(f"unknown reconstruction mode {mode!r}")
     pins = (ga, gb) if mode == "product" else exact_words(ga, gb)
     if corrected:
-        array = correct(array, n0(0.5 * (ga + gb)))
+        array = correct(array, run_length(*pins))
     return requantize(reconstruct(array, *pins), *pins, bits)
 
 
@@ -114,16 +128,16 @@ def _check_pin_word(code, name):
     return int(code)
 
 
-def _run_fails(total, k):
-    """A run of k decisions falls at the mean radix m = total / 2**15: m**k (2 - m) <= 1, in integers."""
-    return total**k * ((1 << 16) - total) <= 1 << (15 * (k + 1))
+def _run_fails(blend, k):
+    """A run of k decisions falls at the radix m = blend / 2**16: m**k (2 - m) <= 1, in integers."""
+    return blend**k * ((1 << 17) - blend) <= 1 << (16 * (k + 1))
 
 
 def run_length_edges():
-    """The sums ga + gb of the radix words at which n0 steps from k to k + 1, for k = 2 to 6."""
+    """The blends 3 min(ga, gb) + max(ga, gb) of the radix words at which n0 steps from k to k + 1, for k = 4 to 6."""
     edges = []
-    for k in range(2, 7):
-        low, high = (1 << 15) + 1, (1 << 16) - 1
+    for k in range(4, 7):
+        low, high = (1 << 16) + 1, (1 << 18) - 1
         while low < high:
             middle = (low + high) // 2
             if _run_fails(middle, k):
@@ -138,9 +152,9 @@ N0_EDGES = run_length_edges()
 
 
 def logic_n0(ga_word, gb_word):
-    """n0 as the logic takes it from the sum of the radix words, saturating at 7."""
-    total = _check_pin_word(ga_word, "ga") + _check_pin_word(gb_word, "gb")
-    return 2 + sum(total >= edge for edge in N0_EDGES)
+    """n0 as the logic takes it from the blend of the radix words, from 4 to 7."""
+    smaller, larger = sorted((_check_pin_word(ga_word, "ga"), _check_pin_word(gb_word, "gb")))
+    return 4 + sum(3 * smaller + larger >= edge for edge in N0_EDGES)
 
 
 def _pair_horner(words, ga_word, gb_word, pair):

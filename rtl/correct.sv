@@ -7,14 +7,18 @@ module correct (
     output logic [11:0] word
 );
 
-    // n0 from the mean radix m = (ga + gb) / 2^15: a run of k stops being monotonic once
-    // m^k (2 - m) <= 1, which happens at these sums for k = 2 to 6, so n0 saturates at 7
-    logic [16:0] sum;
+    // n0 from the radix a quarter of the way from the smaller word to the larger, m = blend / 2^16; it is
+    // 4 and steps up at each of three blends, where m^k (2 - m) <= 1 for k = 4, 5 and 6, so it saturates at 7
+    logic [15:0] smaller;
+    logic [15:0] larger;
+    logic [17:0] blend;
     logic [2:0]  run_length;
 
-    assign sum = {1'b0, ga} + {1'b0, gb};
-    assign run_length = 3'd2 + {2'b0, sum >= 17'd53020} + {2'b0, sum >= 17'd60270}
-                      + {2'b0, sum >= 17'd63163} + {2'b0, sum >= 17'd64421} + {2'b0, sum >= 17'd64999};
+    assign smaller = (ga < gb) ? ga : gb;
+    assign larger  = (ga < gb) ? gb : ga;
+    assign blend   = 18'(smaller) * 18'd3 + 18'(larger);
+    assign run_length = 3'd4 + {2'b0, blend >= 18'd126325} + {2'b0, blend >= 18'd128841}
+                      + {2'b0, blend >= 18'd129997};
 
     // runs of run_length ones and zeros
     logic [11:0] ones;

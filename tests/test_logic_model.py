@@ -14,8 +14,8 @@ from kowhai import (
     logic_codes,
     logic_n0,
     logic_values,
-    n0,
     reconstruct,
+    run_length,
     to_codes,
     to_word,
     transition_step,
@@ -33,7 +33,7 @@ PINS += [tuple(to_word(word) for word in exact_words(ga, gb)) for ga, gb in [(1.
 
 def float_scaled(words, ga_word, gb_word):
     ga, gb = from_word(ga_word), from_word(gb_word)
-    fixed = correct(words, n0(0.5 * (ga + gb)))
+    fixed = correct(words, run_length(ga, gb))
     return 1024 * reconstruct(fixed, ga, gb) / full_scale_sum(ga, gb)
 
 
@@ -56,15 +56,27 @@ def test_n0_at_the_specification_radixes():
     assert logic_n0(to_word(1.90), to_word(1.90)) == 4
 
 
-def test_n0_matches_the_rule_for_every_sum_up_to_saturation():
-    for total in range((1 << 15) + 1, 1 << 16):
-        expected = min(n0(total / 2**15), 7)
-        assert logic_n0(total // 2, total - total // 2) == expected, total
+def test_n0_follows_the_smaller_word_of_the_exact_pair():
+    for pair in [(1.95, 1.91), (1.91, 1.95), (1.96, 1.90), (1.90, 1.96)]:
+        words = [to_word(word) for word in exact_words(*pair)]
+        assert logic_n0(*words) == logic_n0(*words[::-1]) == 4, pair
+    assert logic_n0(to_word(1.97), to_word(1.97)) == 6
+    assert logic_n0(to_word(1.99), to_word(1.99)) == 7
+    assert logic_n0(to_word(2.02), to_word(2.02)) == 7
+
+
+def test_n0_matches_the_rule_for_every_word_up_to_saturation():
+    for word in range((1 << 14) + 1, 32700):
+        assert logic_n0(word, word) == run_length(from_word(word), from_word(word)), word
+    random = np.random.default_rng(3)
+    for first, second in random.integers(29500, 33200, (3000, 2)):
+        expected = run_length(from_word(int(first)), from_word(int(second)))
+        assert logic_n0(int(first), int(second)) == logic_n0(int(second), int(first)) == expected
 
 
 def test_rtl_holds_the_same_n0_edges():
     text = (ROOT / "rtl" / "correct.sv").read_text()
-    assert [int(value) for value in re.findall(r"sum >= 17'd(\d+)", text)] == recon_module.N0_EDGES
+    assert [int(value) for value in re.findall(r"blend >= 18'd(\d+)", text)] == recon_module.N0_EDGES
 
 
 @pytest.mark.parametrize("ga_word, gb_word", PINS)

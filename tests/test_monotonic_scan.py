@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kowhai import convert, correct, exact_words, from_word, n0, reconstruct, requantize, scan_ramp, to_word
+from kowhai import convert, correct, exact_words, from_word, reconstruct, requantize, run_length, scan_ramp, to_word
 
 CASES = Path(__file__).parent / "cases" / "monotonic_scan.csv"
 RAMP = np.linspace(-0.8, 0.8, 320_001)
@@ -12,10 +12,10 @@ THREE_SIGMA = [1.948, 1.949, 1.950, 1.951, 1.952]
 
 
 def ramp_scan(ga, gb, pins, corrected=True):
-    """Codes of an ideal ramp reconstructed with the given radix words, corrected with n0 of the bank gains."""
+    """Codes of an ideal ramp reconstructed with the given radix words, corrected with n0 of those words."""
     words = convert(RAMP, ga, gb)
     if corrected:
-        words = correct(words, n0(0.5 * (ga + gb)))
+        words = correct(words, run_length(*pins))
     return scan_ramp(requantize(reconstruct(words, *pins), *pins))
 
 
@@ -39,6 +39,11 @@ def test_no_code_falls(ga, gb, words):
 @pytest.mark.parametrize("ga", THREE_SIGMA)
 @pytest.mark.parametrize("gb", THREE_SIGMA)
 def test_exact_words_hold_across_bank_mismatch(ga, gb):
+    assert ramp_scan(ga, gb, exact_words(ga, gb)).nonmonotonic == 0
+
+
+@pytest.mark.parametrize("ga, gb", [(1.95, 1.91), (1.91, 1.95)])
+def test_exact_words_hold_for_a_wide_pair(ga, gb):
     assert ramp_scan(ga, gb, exact_words(ga, gb)).nonmonotonic == 0
 
 

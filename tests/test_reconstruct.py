@@ -9,6 +9,7 @@ from kowhai import (
     full_scale_sum,
     product_weights,
     reconstruct,
+    run_length,
     to_codes,
     to_word,
 )
@@ -91,10 +92,28 @@ def test_reconstruct_refuses_garbled_input(words, ga, gb):
         reconstruct(words, ga, gb)
 
 
-def test_correction_takes_n0_of_the_mean_gain():
+def test_correction_takes_n0_of_the_radix_words():
     word = 0b1010_0001_0101
-    assert to_codes(word, 1.90, 1.96) == to_codes(word, 1.90, 1.96, corrected=False)
-    assert to_codes(word, 1.90, 1.90) == to_codes(word + 1, 1.90, 1.90, corrected=False)
+    assert to_codes(word, 1.95, 1.95) == to_codes(word, 1.95, 1.95, corrected=False)
+    assert to_codes(word, 1.90, 1.96) == to_codes(word + 1, 1.90, 1.96, corrected=False)
+    assert to_codes(word, 1.96, 1.90) == to_codes(word + 1, 1.96, 1.90, corrected=False)
+    assert to_codes(word, 1.95, 1.91, mode="exact") == to_codes(word + 1, 1.95, 1.91, corrected=False, mode="exact")
+
+
+def test_run_length_follows_the_smaller_word():
+    assert run_length(1.95, 1.95) == 5
+    assert run_length(1.90, 1.90) == 4
+    assert run_length(1.86789, 1.99396) == run_length(1.99396, 1.86789) == 4
+    assert run_length(1.93, 1.99) == run_length(1.99, 1.93) == 5
+    assert run_length(1.97, 1.97) == 6
+    assert run_length(2.02, 2.02) == 7
+    assert run_length(1.60, 1.60) == 4
+
+
+@pytest.mark.parametrize("wa, wb", [(1.0, 1.95), (1.95, 4.0), ("fast", 1.95), (1.95, float("nan"))])
+def test_run_length_refuses_garbled_words(wa, wb):
+    with pytest.raises(ValueError):
+        run_length(wa, wb)
 
 
 @pytest.mark.parametrize("ga, gb", [(2.0, 1.95), (1.95, 0.975)])
