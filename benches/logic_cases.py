@@ -20,6 +20,11 @@ SPECIAL = [0x000, 0xFFF, 0x7FF, 0x800, 0x8DF, 0x8E0, 0x0F0, 0x10F, 0xF0F, 0x01F,
            0x1E1, 0xC1B]
 RANDOM_WORDS = 240
 
+# the second frame loads the exact words of a wide pair, where n0 is 4 and words near full scale exceed S
+# with the old B word
+WIDE = (1.95, 1.91)
+FRAME = [0x0F0, 0x10F, 0xF0F, 0xFFE, 0xFFF, 0x7FF, 0x800, 0x1E1]
+
 # the ramp runs the model with unequal banks and a comparator offset on both paths
 RAMP_PARAMS = {"gain_a": 1.952, "gain_b": 1.947, "cmp_in": 0.005, "cmp_res": 0.005}
 RAMP_FIRST = -0.8
@@ -42,8 +47,8 @@ def word_cases():
         lines.append(f"reset {ga_word} {gb_word}\n")
         lines += [f"word {word:03x} {code}\n" for word, code in zip(words, codes)]
 
-    # power-down cuts: after an idle gap the word before is seen; back to back, its code comes during the
-    # power-down and is held off; the word after the release must be right
+    # power-down cuts: after an idle gap the word before is seen; back to back, its code still comes during
+    # the power-down, because the logic rail stays on while busy; the word after the release must be right
     ga_word, gb_word = pins[0]
     words = random.integers(0, 4096, 8)
     codes = logic_codes(words, ga_word, gb_word)
@@ -52,12 +57,25 @@ def word_cases():
     lines.append("idle 12\n")
     lines.append(f"cut {words[1]:03x} 5 20\n")
     lines.append(f"word {words[2]:03x} {codes[2]}\n")
-    lines.append(f"word {words[3]:03x} -1\n")
+    lines.append(f"word {words[3]:03x} {codes[3]}\n")
     lines.append(f"cut {words[4]:03x} 5 20\n")
     lines.append(f"word {words[5]:03x} {codes[5]}\n")
     lines.append(f"word {words[6]:03x} {codes[6]}\n")
     lines.append(f"cut {words[7]:03x} 11 3\n")
     lines.append(f"word {words[0]:03x} {codes[0]}\n")
+
+    # a second frame: pins changed without a reset leave the codes alone; pd rises after the last word, whose
+    # code still comes, and the logic reset at the wake loads the new pair
+    wide = tuple(to_word(word) for word in exact_words(*WIDE))
+    words = np.concatenate([FRAME, random.integers(0, 4096, 8)])
+    before = logic_codes(words, ga_word, gb_word)
+    after = logic_codes(words, *wide)
+    lines.append(f"reset {ga_word} {gb_word}\n")
+    lines.append(f"word {words[0]:03x} {before[0]}\n")
+    lines.append(f"pins {wide[0]} {wide[1]}\n")
+    lines += [f"word {word:03x} {code}\n" for word, code in zip(words[1:], before[1:])]
+    lines.append(f"sleep {wide[0]} {wide[1]} 20\n")
+    lines += [f"word {word:03x} {code}\n" for word, code in zip(words, after)]
     return "".join(lines)
 
 

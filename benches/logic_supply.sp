@@ -46,7 +46,7 @@ xddec dec_in 0 0 vdrive vdrive dec_b sky130_fd_sc_hd__inv_1
 xddecb dec_b 0 0 vdrive vdrive dec sky130_fd_sc_hd__inv_1
 
 * the synthesized logic, radix words at 1.95 (unsigned 2.14, 0x7ccd) tied to the pins
-xlogic lclk lrst_n lstart lhalt dec
+xlogic lclk lrst_n lhalt sleep lstart dec
 + 0 vdrive vdrive vdrive vdrive vdrive 0 0 vdrive vdrive 0 0 vdrive vdrive 0 vdrive
 + 0 vdrive vdrive vdrive vdrive vdrive 0 0 vdrive vdrive 0 0 vdrive vdrive 0 vdrive
 + samp_in amp_a amp_b sel busy raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0

@@ -15,8 +15,24 @@ module logic_tb;
     logic        samp_in, amp_a, amp_b, sel, busy, valid;
     logic [11:0] raw;
     logic [9:0]  code;
+    logic        sleep = 1'b0;
+    logic        lrst_n = 1'b0;
+    logic [1:0]  wake = 2'b00;
 
-    adc_logic u_logic (.*);
+    adc_logic u_logic (.*, .rst_n(lrst_n));
+
+    // clkgen: the sleep latch, and the logic reset released at the second rising edge after pd falls
+    always @(pd or busy)
+        sleep = pd && (!busy || sleep);
+
+    always @(posedge clk or posedge pd or negedge rst_n)
+        if (pd || !rst_n)
+            wake <= 2'b00;
+        else
+            wake <= {wake[0], 1'b1};
+
+    always @(sleep or rst_n or wake[1])
+        lrst_n = !sleep && rst_n && (wake[1] || lrst_n);
 
     always #(PERIOD / 2.0) clk = !clk;
 
@@ -33,9 +49,9 @@ module logic_tb;
     realtime  raised;
     logic     idle = 1'b1;
 
-    // every posedge: power-down holds the outputs, and a code names its latency in clock periods
+    // every posedge: sleep holds the outputs, and a code names its latency in clock periods
     always @(posedge clk) begin
-        if (pd && (valid || code != 10'd0))
+        if (sleep && (valid || code != 10'd0))
             $fdisplay(log, "fail held %03h %0d at %0t", code, valid, $time);
         if (valid)
             $fdisplay(log, "code %03h %0d %0d", raw, code, $rtoi(($realtime - captured) / PERIOD));
@@ -68,7 +84,7 @@ module logic_tb;
                 #(30.0);
                 pd = 1'b0;
                 idle = 1'b1;
-                repeat (2) @(posedge clk);
+                wait (lrst_n);
                 return;
             end
             #(APPLIED);
@@ -100,9 +116,32 @@ module logic_tb;
                 gb = second[15:0];
                 rst_n = 1'b0;
                 repeat (2) @(posedge clk);
+                #(30.0);
                 rst_n = 1'b1;
+                wait (lrst_n);
                 idle = 1'b1;
                 $fdisplay(log, "reset %0d %0d", first, second);
+            end else if (command == "pins") begin
+                if ($fscanf(cases, "%d %d", first, second) != 2)
+                    $fatal(1, "logic_tb: garbled pins line");
+                ga = first[15:0];
+                gb = second[15:0];
+            end else if (command == "sleep") begin
+                // pd rises after the last word is captured, before its code is due
+                if ($fscanf(cases, "%d %d %d", first, second, third) != 3)
+                    $fatal(1, "logic_tb: garbled sleep line");
+                @(posedge clk);
+                #(30.0);
+                pd = 1'b1;
+                repeat (third) @(posedge clk);
+                if (!sleep || lrst_n)
+                    $fdisplay(log, "fail no sleep or no logic reset at %0t", $time);
+                ga = first[15:0];
+                gb = second[15:0];
+                #(30.0);
+                pd = 1'b0;
+                wait (lrst_n);
+                idle = 1'b1;
             end else if (command == "word") begin
                 if ($fscanf(cases, "%h %d", first, second) != 2)
                     $fatal(1, "logic_tb: garbled word line");

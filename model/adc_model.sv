@@ -27,6 +27,7 @@ module adc_model;
     logic        pd = 1'b0;
     logic        start = 1'b0;
     logic        dec;
+    logic        sleep;
     logic [15:0] ga;
     logic [15:0] gb;
     logic        samp_in, amp_a, amp_b, sel, busy, valid;
@@ -48,7 +49,7 @@ module adc_model;
         .offset_in(cmp_in), .offset_residue(cmp_res), .window, .out(cmp)
     );
 
-    clkgen u_clkgen (.clk, .cmp, .dec);
+    clkgen u_clkgen (.clk, .pd, .busy, .cmp, .dec, .sleep);
 
     always #(PERIOD / 2.0) clk = !clk;
 

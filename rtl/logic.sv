@@ -6,6 +6,7 @@ module adc_logic (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        pd,
+    input  logic        sleep,
     input  logic        start,
     input  logic        dec,
     input  logic [15:0] ga,
@@ -24,21 +25,23 @@ module adc_logic (
     logic [11:0] word;
     logic [9:0]  result;
     logic        done;
+    logic [15:0] held_a;
+    logic [15:0] held_b;
 
     seq u_seq (
         .clk, .rst_n, .start, .halt(pd), .dec,
         .samp_in, .amp_a, .amp_b, .sel, .busy, .raw, .valid(ready)
     );
 
-    correct u_correct (.raw, .ga, .gb, .word);
+    correct u_correct (.raw, .ga(held_a), .gb(held_b), .word);
 
     recon u_recon (
-        .clk, .rst_n, .load(ready), .word, .ga, .gb,
+        .clk, .rst_n, .load(ready), .word, .ga, .gb, .held_a, .held_b,
         .code(result), .valid(done)
     );
 
-    // placed on the always-on rail
-    isolate u_isolate (.pd, .code_in(result), .valid_in(done), .code, .valid);
+    // placed on the always-on rail; sleep, not pd, so that a code due after pd rises still comes out
+    isolate u_isolate (.sleep, .code_in(result), .valid_in(done), .code, .valid);
 
 endmodule
 /* verilator lint_on DECLFILENAME */

@@ -7,6 +7,8 @@ module recon (
     input  logic [11:0] word,
     input  logic [15:0] ga,
     input  logic [15:0] gb,
+    output logic [15:0] held_a,
+    output logic [15:0] held_b,
     output logic [9:0]  code,
     output logic        valid
 );
@@ -22,7 +24,7 @@ module recon (
     localparam logic [3:0] RESULT  = 4'd10;
     localparam logic [3:0] PRODUCT = 4'd15;
 
-    // after reset: P = ga * gb, then S from the all-ones word
+    // after reset: the words are held, P = ga * gb, then S from the all-ones word
     logic [3:0]  step;
     logic [3:0]  current;
     logic        ones;
@@ -40,7 +42,7 @@ module recon (
 
     assign bits    = ones ? 12'hfff : word;
     assign digits  = (current >= FIRST && current <= LAST) ? 2'(bits >> (4'd10 - 4'd2 * current)) : 2'b00;
-    assign leading = (bits[11] ? {10'd0, gb} : 26'd0) + (bits[10] ? ONE : 26'd0);
+    assign leading = (bits[11] ? {10'd0, held_b} : 26'd0) + (bits[10] ? ONE : 26'd0);
 
     // multiply-add
     logic [25:0] multiplicand;
@@ -61,7 +63,7 @@ module recon (
     end
 
     assign product = 40'(multiplicand) * 40'(multiplier);
-    assign addend  = (digits[1] ? {10'd0, gb} : 26'd0) + (digits[0] ? ONE : 26'd0);
+    assign addend  = (digits[1] ? {10'd0, held_b} : 26'd0) + (digits[0] ? ONE : 26'd0);
     assign next    = 26'(product >> FRACTION) + addend;
 
     // restoring division, two quotient bits a step: code = floor(1024 D / S)
@@ -88,13 +90,17 @@ module recon (
             value    <= '0;
             full     <= '0;
             pair     <= '0;
+            held_a   <= '0;
+            held_b   <= '0;
             quotient <= '0;
             code     <= '0;
             valid    <= 1'b0;
         end else begin
             valid <= 1'b0;
             if (current == PRODUCT) begin
-                pair <= 16'(next);
+                held_a <= ga;
+                held_b <= gb;
+                pair   <= 16'(next);
                 step <= FIRST;
             end else if (current >= FIRST && current < LAST) begin
                 value <= next;
