@@ -216,3 +216,26 @@ bit a cycle (10 cycles). That is 21 cycles after the word is captured, while ``s
 only 13, so the code of the last conversion before power-down would be lost. ``recon`` now forms P = ga·gb
 once after reset, evaluates the Horner form two decisions a step with one multiplier (5 steps), and divides
 two quotient bits a step (5 steps), so the code is written at the tenth falling edge after the capture.
+
+n0 too long for the exact words
+-------------------------------
+
+The logic took n0 from the sum ga + gb of the radix words. The exact words of a mismatched pair lie on both
+sides of the gains and their mean runs above the mean gain, so the exact words of 1.95 and 1.91 gave n0 = 5
+while their runs of four already had a transition step of −0.273 unit, and 16 codes fell on a fine ramp. n0 now
+comes from the radix a quarter of the way from the smaller word to the larger, in the RTL and in
+``kowhai.run_length``, which leaves the product form no worse (doc/logic.rst).
+
+Last code lost at power-down
+----------------------------
+
+``isolate`` held ``code`` and ``valid`` at 0 while ``pd`` was high, but the code of the last word falls due
+10 edges after its capture, so a host that raised ``pd`` right after the word never saw it. The isolation now
+follows clkgen's ``sleep`` latch, which rises only once ``busy`` has fallen.
+
+Radix words read while the logic runs
+-------------------------------------
+
+``correct`` and ``recon`` read ``gb`` from the pins at every step, so a change of the pins without a reset
+broke D ≤ S − 1 against the P and S formed at reset, and codes up to 1038 wrapped to 10 bits. ``recon`` now
+copies both words at the first edge after reset and uses only the copies.

@@ -178,9 +178,9 @@ Arithmetic model
 ----------------
 
 ``kowhai.logic_codes(words, ga_word, gb_word)`` reproduces the logic's integers bit for bit, with
-``kowhai.logic_values`` and ``kowhai.logic_n0`` beside it. It takes the same n0 as ``kowhai.n0`` for every
-sum of two words below saturation. Against ``kowhai.to_codes`` with the same 2.14 words, 1024·D/S differs by
-less than 0.01 LSB, so a code can differ by one only where the floating-point value lies within 0.01 LSB of
+``kowhai.logic_values`` and ``kowhai.logic_n0`` beside it. It takes the same n0 as ``kowhai.run_length`` for
+every pair of words. Against ``kowhai.to_codes`` with the same 2.14 words, 1024·D/S differs by less than
+0.01 LSB, so a code can differ by one only where the floating-point value lies within 0.01 LSB of
 a code edge (``tests/test_logic_model.py``). The codes of 0111 1111 1111 and 1000 0000 0000 at 1.95 are the
 same in both.
 
@@ -193,7 +193,8 @@ unsettled. Bank A samples vin and amplifies in odd cycles, bank B in even cycles
 each conversion from 0 after its reset. The comparator takes d1 from vin and later decisions from the
 residue, each path with its own offset. An input within the window of its threshold is still unresolved at
 the deadline, so the decision latch applies its last state, the comparator then settles to the true sign, and
-the logic records the applied bit. An optional seeded gaussian term is added to every input level.
+the logic records the applied bit. An optional seeded gaussian term is added to every input level. The
+model's ``clkgen`` drives ``sleep`` from ``pd`` and ``busy`` with the same latch as the transistor-level one.
 
 ``kowhai.model.build(folder)`` compiles it, and ``kowhai.model.run(program, levels, params)`` returns the raw
 words and codes. The parameters are ``gain_a``, ``gain_b``, ``dac_a``, ``dac_b`` (default G − 1),
@@ -240,15 +241,15 @@ expected values in ``tests/cases/`` (written by ``benches/logic_cases.py``), and
      - Run
    * - ``logic.failures``
      - 0
-     - ``signoff sim signoff/kowhai_radix.toml logic --corner tt_1v80_27C`` at commit 3245643, RTL and
-       model, 9 s of CPU
+     - ``signoff sim signoff/kowhai_radix.toml logic --corner tt_1v80_27C`` at commit 215257e, RTL and
+       model, 13 s of CPU
    * - ``logic.unknown_outputs``
      - 0
      - the same run
    * - ``logic.failures`` with ``tests/faults/correct_run_one_long.patch``
-     - 1061
-     - the same command in a copy of commit 3245643 with the patch applied
+     - 1083
+     - the same command in a copy of commit 215257e with the patch applied
    * - cells after ``make synth``
-     - 2761 (129 flip-flops), 0.021 mm²
-     - ``make synth`` at commit 3245643 (yosys, ABC on the typical sky130_fd_sc_hd library), not placed or
+     - 2978 (161 flip-flops), 0.022 mm²
+     - ``make synth`` at commit 215257e (yosys, ABC on the typical sky130_fd_sc_hd library), not placed or
        routed
