@@ -222,8 +222,7 @@ n0 too long for the exact words
 
 The logic took n0 from the sum ga + gb of the radix words. The exact words of a mismatched pair lie on both
 sides of the gains and their mean runs above the mean gain, so the exact words of 1.95 and 1.91 gave n0 = 5
-while their runs of four already had a transition step of −0.273 unit, and 16 codes fell on the ideal
-converter's 320,001-level ramp (``doc/n0_rule.py``'s scan, floating point, commit 41f3321). n0 now
+although their runs of four already stepped down, so those runs were left uncorrected and codes fell. n0 now
 comes from the radix a quarter of the way from the smaller word to the larger, in the RTL and in
 ``kowhai.run_length``, which leaves the product form no worse (doc/logic.rst).
 

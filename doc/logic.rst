@@ -100,9 +100,8 @@ Above m = 1.9920 the true n0 is 8 or more, and the logic keeps 7. Equal words gi
 1.95, 4 at 1.90), and ``kowhai.run_length`` applies the same rule in floating point for ``kowhai.to_codes``.
 
 The rule serves both modes. In the exact mode the smaller word lies below both gains and the larger one above
-them, and their mean runs up to 0.002 above the mean gain. A run of four then has a negative transition step
-in some pairs that the mean places at n0 = 5 (exact words of 1.95 and 1.91, 1.86789 and 1.99396, give
-−0.273 unit). The rules were compared on the ideal converter (``kowhai.convert``, 320,001 levels from −0.8 to
+them, and their mean runs up to 0.002 above the mean gain. A run of four then steps down in some pairs that
+the mean places at n0 = 5, such as the exact words of 1.95 and 1.91 (1.86789 and 1.99396). The rules were compared on the ideal converter (``kowhai.convert``, 320,001 levels from −0.8 to
 0.8 V, correction and reconstruction in floating point) for every pair of gains from 1.90 to 1.96 in steps of
 0.0025 (625 pairs), in both modes.
 
