@@ -222,7 +222,7 @@ n0 too long for the exact words
 
 The logic took n0 from the sum ga + gb of the radix words. The exact words of a mismatched pair lie on both
 sides of the gains and their mean runs above the mean gain, so the exact words of 1.95 and 1.91 gave n0 = 5
-although their runs of four already stepped down, so those runs were left uncorrected and codes fell. n0 now
+although their runs of four already stepped down. Those runs were left uncorrected and codes fell. n0 now
 comes from the radix a quarter of the way from the smaller word to the larger, in the RTL and in
 ``kowhai.run_length``, which leaves the product form no worse (doc/logic.rst).
 
