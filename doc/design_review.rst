@@ -387,3 +387,59 @@ by reading against the specification and the plan alone, with short single-threa
      - 6 Pohm.
      - none
      - Fixed.
+
+Review of the logic's schedule
+------------------------------
+
+The reconstruction changed from one decision a cycle to two (P = ga·gb and the full-scale sum formed once after
+reset, a two-bit divider), the radix pins became unsigned 2.14, n0 came from the sum of the pins, and code and
+valid were isolated on pd. The change was reviewed by reading against the specification and the plan alone,
+with scans of an ideal stage in Python.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 22 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - n0 from the sum of the pins is wrong with the exact words: at gains 1.95 and 1.91 the pins sum above
+       the 4/5 constant, runs of four step down by 0.273 unit and stay uncorrected, 16 codes fall; 210 of 625
+       legal pairs fail.
+     - major
+     - The review proposed n0 from the smaller word, at least 4. That rule was slightly worse in the product
+       form, so n0 comes from the word a quarter of the way from the smaller to the larger, at least 4.
+     - ``doc/n0_rule.py`` on the ideal converter, both modes, 625 pairs (``doc/logic.rst``); logic bench.
+     - Fixed. Exact words: 42 pairs with one falling code each, against 207 pairs before.
+   * - P2
+     - Isolating code and valid on pd loses the last code of a frame when pd rises after the word, because
+       valid falls due 10 edges later.
+     - major
+     - ``isolate`` takes clkgen's ``sleep`` (pd latched with busy low), so code arrives while the rail is
+       still on; it must be read within 3 cycles of valid.
+     - Logic bench case with pd raised right after the last word.
+     - Fixed.
+   * - P3
+     - Nothing resets the logic at a wake if the host holds rst_n high, so P and S are never formed.
+     - major
+     - The logic's rst_n is clkgen's ``lrst_n``, held low through power-down and released at the second rising
+       edge after pd falls.
+     - Logic bench second frame with the reset as clkgen makes it; ``wake`` bench.
+     - Fixed (documented; the benches drive the reset as clkgen does).
+   * - P4
+     - gb enters every step, so a gb changed without a reset breaks D ≤ S − 1 and codes reach 1027.
+     - minor
+     - The words are registered at the first edge after reset and only the copies are used.
+     - Logic bench second frame with the pins changed without a reset.
+     - Fixed.
+   * - P5
+     - The count and sense of the n0 constants were not stated consistently.
+     - minor
+     - Three constants with ≥, stated in ``rtl/correct.sv`` and ``doc/logic.rst``.
+     - none
+     - Fixed.
+

@@ -138,7 +138,8 @@ The figures come from ``python3 doc/n0_rule.py product`` and ``python3 doc/n0_ru
 41f3321 (model, no RTL). The best n0 of each pair was found with the same scan for n0 from 3 to 7. Every pair
 that still fails in the exact mode drops one code, as the equal pair 1.90 and 1.90 does at n0 = 4. The product
 form with unequal gains has no correct n0 because it leaves out each bank's (g − 1) factor, so its counts only
-show that the blend is no worse there than the mean.
+show that the blend is no worse there than the mean. The quarter weight was chosen by comparing weighted rules
+on this same grid, so these counts are not an independent check of it.
 
 Reconstruction and timing
 -------------------------
