@@ -128,7 +128,8 @@ Review of the logic rail
      - clkgen holds the logic in reset (``lrst_n``) from always-on flip-flops while the rail is off, and
        releases it on the second rising clock edge after wake. The clkgen mode registers take the same reset.
      - ``wake`` bench; a logic bench case that starts from unknown registers.
-     - Reset exists in clkgen. The wake bench shows it; the logic case is not built.
+     - Reset exists in clkgen. The wake bench shows it, and the logic bench starts every frame from clkgen's
+       reset (P3).
    * - L2
      - The logic cannot hold its rail on, so the last result of a frame is lost.
      - major
@@ -136,7 +137,7 @@ Review of the logic rail
        it. The header turns off only once pd is high and busy is low (a latch in always-on clkgen), and clk
        must run until then.
      - ``supply`` bench (rail off only after busy falls); logic bench.
-     - Built; the logic bench is not.
+     - Built. The logic bench holds the last code of a frame with pd raised right after the word (P2).
    * - L3
      - With ga = 1.9495 and gb = 1.9465, code 512 falls to 511, while both gain rows pass and the monotonic
        row uses nominal gains.
@@ -351,14 +352,15 @@ by reading against the specification and the plan alone, with short single-threa
        Which mode the logic and the model ship is chosen with them.
      - ``tests/cases/monotonic_scan.csv``: the product form at (1.951, 1.948) is a listed miss, the exact words
        pass.
-     - Open, listed in signoff/pending.
+     - The logic takes either; the model and convert benches load the product form, and the model at
+       ss_1v62_m40C shows no non-monotonic code in either mode on the extracted stage (``doc/model.rst``).
    * - V3
      - n0 from the mean gain leaves one or two non-monotonic codes at the n0 boundary (1.929 and 1.927, exact
        words), where n0 from the smaller gain leaves none.
      - minor
      - The rule for n0 is fixed with ``correct.sv``.
      - ``tests/cases/monotonic_scan.csv``: two listed misses at the boundary.
-     - Open, listed in signoff/pending.
+     - Fixed with P1: n0 from the blend of the two words.
    * - V4
      - The block decks used edge times that clkgen does not make, so their amplify window was 4.5 ns (tt) to
        17.5 ns (ss) longer than the converter's, and the settling error read low by up to 1.4 times.
