@@ -80,10 +80,10 @@ Pins
      - Radix words of bank A and bank B, unsigned 2.14
    * - code[9:0]
      - out
-     - Output code, held at 0 in power-down
+     - Output code of the word before, held at 0 while the logic rail is off
    * - valid
      - out
-     - High for one cycle when code changes, held low in power-down
+     - High for one cycle when code changes, held low while the logic rail is off
    * - raw[11:0]
      - out
      - The last raw word, d1 in bit 11
@@ -127,8 +127,7 @@ the falling edge of cycle 12. Cycles 12 and 13 clear both banks.
 The logic subtracts one from the raw word when it holds a run of n0 ones and adds one when it holds a run of n0
 zeros, which swaps the two codes around each non-monotonic transition. n0 is the smallest k of at least 4 with
 g^k > 1/(2 − g), where g lies a quarter of the way from the smaller radix word to the larger, so n0 = 5 at 1.95
-and 4 at 1.90. The corrected word is
-reconstructed in Horner form, D = D·w + d', with wa for the decisions that follow a bank A step and wb for those
+and 4 at 1.90. The corrected word is reconstructed in Horner form, D = D·w + d', with wa for the decisions that follow a bank A step and wb for those
 that follow a bank B step, and requantized to floor(1024·D/S), clipped to 0 to 1023, where S is the full-scale
 sum of the weights. The reconstruction runs during the next conversion, so code and valid follow their raw word
 one conversion later. After the last conversion the clock must keep running for 13 more cycles, until busy falls.
@@ -154,8 +153,8 @@ bank plates and the common-mode feedback capacitors at vcm and the OTA reset. Th
 falls, then the header opens and the logic loses its state, while code and valid are held at 0 by the
 isolation stage on the always-on rail. pd may rise once the last word is captured, and its code still comes out,
 but it must be read within 3 cycles of valid because the rail then goes off. pd raised in the middle of a
-conversion drops that conversion. After pd falls, the logic leaves reset at the second rising clock edge and the common-mode feedback preset ends at the
-third. A conversion may start 5 µs after pd falls, and its code then lies within the wake row's limit of its
+conversion drops that conversion. After pd falls, the logic leaves reset at the second rising clock edge and
+the common-mode feedback preset ends at the third. A conversion may start 5 µs after pd falls, and its code then lies within the wake row's limit of its
 settled value.
 
 Electrical characteristics

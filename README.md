@@ -90,6 +90,9 @@ Run: signoff run signoff/kowhai_radix.toml and signoff/mdac.toml from a clean cl
 | start | in | sampled at the falling clock edge; held high, conversions run back to back |
 | pd | in | power-down, high-active |
 | rst_n | in | power-on reset of the always-on flip-flops, low-active |
+| ga[15:0], gb[15:0] | in | radix words of bank A and bank B, unsigned 2.14, read at every wake |
+| code[9:0], valid | out | 10-bit code of the word before and its one-cycle strobe, held at 0 while the logic rail is off |
+| raw[11:0] | out | the last raw word, d1 in bit 11 |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 A conversion starts at the rising clock edge that follows a falling edge with start high. Cycle 0 samples the
