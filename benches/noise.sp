@@ -77,6 +77,7 @@ noise v(hap,han) vinp dec 10 10k 10g 1
 setplot noise4
 let amplify_uv = 1e6 * onoise_total
 echo "amplify_uv = $&amplify_uv"
+rusage time
 
 * the bias resistors must show their thermal noise, which some kit resistors lose in .noise
 let bias_r1 = onoise_total_r.xbias_a.xr1.r0_thermal

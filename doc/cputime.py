@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Writes the CPU-time table of doc/verification.rst from the ngspice logs of a signoff run.
+"""Writes the simulator-time table of doc/verification.rst from the ngspice logs of a signoff run.
 
     python3 doc/cputime.py --run "signoff run of a clean clone, 2026-12-23" [--spec build/signoff/kowhai_radix/spec]
 
-Every log of a run folder counts: a deck's run.log, and each deck that a command bench runs.
+Every ngspice log of a run folder counts: a deck's run.log, and each deck that a command bench runs. The time is
+ngspice's own analysis time, which is wall time and so reads high while runs share the cores. Logs of other
+tools (Icarus, the flow) are not counted; benches with no ngspice log, and ngspice logs that report no time,
+are named with the table.
 """
 
 import argparse
@@ -20,41 +23,56 @@ BEGIN = ".. cpu table: written by doc/cputime.py from a signoff run; do not edit
 END = ".. end of cpu table"
 SECONDS = re.compile(r"^Total (?:analysis|elapsed) time \(seconds\) = ([0-9.eE+-]+)")
 SAMPLE = re.compile(r"^(.*)_sample_\d+$")
+NGSPICE = re.compile(r"^Circuit: ", re.M)
 
 
 def log_seconds(path):
-    """The largest time that ngspice reports in one log; a log that reports none fails."""
+    """The largest time that ngspice reports in one log, or None for a log that reports none."""
     found = [float(match[1]) for line in path.read_text(errors="replace").splitlines() if (match := SECONDS.match(line))]
-    if not found:
-        raise ValueError(f"{path} reports no analysis time")
-    return max(found)
+    return max(found) if found else None
+
+
+def is_ngspice(path):
+    return bool(NGSPICE.search(path.read_text(errors="replace")))
 
 
 def collect(spec):
-    """CPU seconds and run count for each bench and corner, samples added to their corner."""
+    """Simulator seconds and run count for each bench and corner, samples added to their corner, and the benches
+    whose folders hold no ngspice log."""
     table = defaultdict(lambda: [0.0, 0])
+    others = set()
+    untimed = set()
     folders = sorted(path for path in spec.glob("*/*") if path.is_dir())
     if not folders:
         raise ValueError(f"{spec} holds no run folders")
     for folder in folders:
-        logs = [path for path in folder.glob("*.log") if path.name not in ("command.log",)]
-        if not logs:
-            raise ValueError(f"{folder} holds no ngspice log")
+        logs = [path for path in folder.glob("*.log") if path.name != "command.log" and is_ngspice(path)]
         bench, where = folder.parent.name, folder.name
+        if not logs:
+            others.add(bench)
+            continue
         match = SAMPLE.match(where)
         corner = match[1] if match else where
         entry = table[(bench, corner)]
-        entry[0] += sum(log_seconds(path) for path in logs)
+        for path in logs:
+            seconds = log_seconds(path)
+            if seconds is None:
+                untimed.add(f"{bench}/{path.name}")
+            else:
+                entry[0] += seconds
         entry[1] += 1
-    return table
+    return table, sorted(others), sorted(untimed)
 
 
-def rst_table(table, run):
+def rst_table(table, run, others=(), untimed=()):
     rows = [(bench, corner, seconds / 60, count) for (bench, corner), (seconds, count) in sorted(table.items())]
     total = sum(row[2] for row in rows)
-    lines = [BEGIN, "", f"Run: {run}. Total {total:.1f} CPU-minutes.", "",
+    note = f" Benches without an ngspice run, not in the table: {', '.join(others)}." if others else ""
+    if untimed:
+        note += f" ngspice logs that report no analysis time, not counted: {', '.join(untimed)}."
+    lines = [BEGIN, "", f"Run: {run}. Total {total:.1f} minutes of ngspice analysis time.{note}", "",
              ".. list-table::", "   :header-rows: 1", "",
-             "   * - Bench", "     - Corner", "     - Runs", "     - CPU-minutes"]
+             "   * - Bench", "     - Corner", "     - Runs", "     - Analysis minutes"]
     for bench, corner, minutes, count in rows:
         lines += [f"   * - {bench}", f"     - {corner}", f"     - {count}", f"     - {minutes:.1f}"]
     return "\n".join(lines + ["", END])
@@ -65,7 +83,8 @@ def main(argv):
     parser.add_argument("--run", required=True)
     parser.add_argument("--spec", default=str(ROOT / "build" / "signoff" / "kowhai_radix" / "spec"))
     args = parser.parse_args(argv)
-    replace_block(DOC, BEGIN, END, rst_table(collect(Path(args.spec)), args.run))
+    table, others, untimed = collect(Path(args.spec))
+    replace_block(DOC, BEGIN, END, rst_table(table, args.run, others, untimed))
 
 
 if __name__ == "__main__":

@@ -167,6 +167,187 @@ from the model, the schematic or the extracted stage.
 
 .. characteristics table: written by doc/results.py from a signoff run; do not edit by hand
 
+Run: signoff run of signoff/kowhai_radix.toml and signoff/mdac.toml from a clean clone by .ci/run (commit 0dacc78), 2026-12-23, 8 cores, 22 minutes of wall time for the whole of .ci/run, SIGNOFF PASS and SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Where
+     - Netlist
+     - Status
+   * - Bank A residue gain
+     - 1.9 to 1.96
+     - 1.94899
+     - 1.94913
+     - ss_1v62_m40C
+     - mdac extracted, other blocks schematic
+     - met
+   * - Bank B residue gain
+     - 1.9 to 1.96
+     - 1.94742
+     - 1.9476
+     - ss_1v62_m40C
+     - mdac extracted, other blocks schematic
+     - met
+   * - Bank A residue gain, every mismatch sample
+     - 1.9 to 1.96, 16 samples, every one
+     - 1.94893
+     - 1.94949
+     - ss_1v62_m40C sample 14
+     - mdac extracted, other blocks schematic
+     - met
+   * - Bank B residue gain, every mismatch sample
+     - 1.9 to 1.96, 16 samples, every one
+     - 1.94754
+     - 1.94811
+     - ss_1v62_m40C sample 12
+     - mdac extracted, other blocks schematic
+     - met
+   * - Amplify-phase settling error, differential
+     - at most 0.8 mV
+     - 0.0553
+     - 0.0599 mV
+     - ss_1v62_m40C
+     - mdac extracted, other blocks schematic
+     - met
+   * - Phase margin of the amplify loop, differential mode
+     - at least 60 deg
+     - 94.4431
+     - 90.7594 deg
+     - ff_1v98_85C
+     - mdac extracted, other blocks schematic
+     - met
+   * - Phase margin of the common-mode feedback loop
+     - at least 60 deg
+     - 93.2695
+     - 91.5208 deg
+     - ff_1v98_85C
+     - mdac extracted, other blocks schematic
+     - met
+   * - Comparator offset, mean +- 3 sigma, untrimmed
+     - -15 to 15 mV, 30 samples (3sigma)
+     - 0.24121
+     - 9.04403 mV
+     - ff_1v98_85C, 3sigma of 30 samples
+     - schematic
+     - met
+   * - Bias start-up, from supply ramp or power-down release
+     - at most 5 us
+     - 0.33
+     - 0.345 us
+     - ff_1v98_85C
+     - schematic
+     - met
+   * - Code error of a conversion started 5 us after power-down release
+     - at most 2 LSB
+     - 0
+     - 0 LSB
+     - tt_1v80_27C
+     - mdac extracted, other blocks schematic
+     - met
+   * - Supply current, converting
+     - at most 360 uA
+     - 93.912
+     - 93.912 uA
+     - tt_1v80_27C
+     - mdac extracted, other blocks schematic
+     - met
+   * - Supply current, powered down
+     - at most 1 uA
+     - 
+     - 0.0863221 uA
+     - ff_1v98_85C
+     - mdac extracted, other blocks schematic
+     - met
+   * - Transistor codes against ideal codes, typical
+     - at most 3 LSB
+     - 1
+     - 1 LSB
+     - tt_1v80_27C
+     - mdac extracted, other blocks schematic
+     - met
+   * - Transistor codes against ideal codes, with that corner's bank gains
+     - at most 3 LSB
+     - 1
+     - 1 LSB
+     - tt_1v80_27C
+     - mdac extracted, other blocks schematic
+     - met
+   * - Model codes against transistor codes on the same DC levels
+     - at most 2 LSB
+     - 1
+     - 1 LSB
+     - tt_1v80_27C
+     - model against transistors, mdac extracted, other blocks schematic
+     - met
+   * - SNDR, model
+     - at least 56 dB
+     - 
+     - 60.46 dB
+     - ss_1v62_m40C
+     - model, its parameters from mdac extracted, other blocks schematic
+     - met
+   * - Non-monotonic code transitions after correction, model
+     - at most 0
+     - 
+     - 0
+     - ss_1v62_m40C
+     - model, its parameters from mdac extracted, other blocks schematic
+     - met
+   * - SNDR, model (stretch)
+     - at least 59 dB, stretch
+     - 
+     - 60.46 dB
+     - ss_1v62_m40C
+     - model, its parameters from mdac extracted, other blocks schematic
+     - met
+   * - DNL magnitude, model (stretch)
+     - at most 0.35 LSB, stretch
+     - 
+     - 0.8977 LSB
+     - ss_1v62_m40C
+     - model, its parameters from mdac extracted, other blocks schematic
+     - unmet, stretch
+   * - Failed checks in the self-checking logic bench
+     - at most 0
+     - 0
+     - 0
+     - tt_1v80_27C
+     - RTL and model in Icarus
+     - met
+   * - Unknown outputs after reset
+     - at most 0
+     - 0
+     - 0
+     - tt_1v80_27C
+     - RTL and model in Icarus
+     - met
+   * - Routing violations of the logic
+     - at most 0
+     - 0
+     - 0
+     - tt_1v80_27C
+     - routed logic, stock flow
+     - met
+   * - Worst setup slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - 227.231
+     - 227.231 ns
+     - tt_1v80_27C
+     - routed logic, stock flow
+     - met
+   * - Worst hold slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - 0.0964
+     - 0.0964 ns
+     - tt_1v80_27C
+     - routed logic, stock flow
+     - met
+
 .. end of characteristics table
 
 Mismatch spread
@@ -176,6 +357,82 @@ Mismatch runs use the kit's statistical models of the MOS devices and of cap_mim
 samples of the gain bench and 30 of the comparator offset bench at each corner.
 
 .. mismatch table: written by doc/results.py from a signoff run; do not edit by hand
+
+Run: signoff run of signoff/kowhai_radix.toml and signoff/mdac.toml from a clean clone by .ci/run (commit 0dacc78), 2026-12-23, 8 cores, 22 minutes of wall time for the whole of .ci/run, SIGNOFF PASS and SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Values
+     - Least
+     - Mean
+     - Greatest
+     - Standard deviation
+   * - gain_a_mismatch
+     - tt_1v80_27C
+     - 16
+     - 1.94845
+     - 1.94893
+     - 1.9493
+     - 0.000285
+   * - gain_a_mismatch
+     - ss_1v62_m40C
+     - 16
+     - 1.94855
+     - 1.94905
+     - 1.94949
+     - 0.00029
+   * - gain_a_mismatch
+     - ff_1v98_85C
+     - 16
+     - 1.94769
+     - 1.94819
+     - 1.94863
+     - 0.000316
+   * - gain_b_mismatch
+     - tt_1v80_27C
+     - 16
+     - 1.94712
+     - 1.94754
+     - 1.94793
+     - 0.000185
+   * - gain_b_mismatch
+     - ss_1v62_m40C
+     - 16
+     - 1.94713
+     - 1.94777
+     - 1.94811
+     - 0.000263
+   * - gain_b_mismatch
+     - ff_1v98_85C
+     - 16
+     - 1.94641
+     - 1.9469
+     - 1.94728
+     - 0.000198
+   * - comparator_offset
+     - tt_1v80_27C
+     - bounds of mean +- 3 sigma, 30 samples
+     - -8.42079 mV
+     - 0.24121 mV
+     - 8.90321 mV
+     - 
+   * - comparator_offset
+     - ss_1v62_m40C
+     - bounds of mean +- 3 sigma, 30 samples
+     - -8.37965 mV
+     - 0.234901 mV
+     - 8.84946 mV
+     - 
+   * - comparator_offset
+     - ff_1v98_85C
+     - bounds of mean +- 3 sigma, 30 samples
+     - -8.50253 mV
+     - 0.27075 mV
+     - 9.04403 mV
+     - 
 
 .. end of mismatch table
 
@@ -193,6 +450,48 @@ noise added as a separate term. The noise is an estimate from ``.noise`` of the 
 configurations, because ngspice has no periodic noise analysis. The figures are in the characteristics table
 (rows sndr, monotonic and dnl_stretch, at ss_1v62_m40C), and ``doc/model.rst`` has the parameters and the
 noise terms.
+
+The model bench of the same run printed these figures at ss_1v62_m40C (model, its parameters from the
+extracted stage and the schematic comparator and bias). The noise figures are estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Product form (shipped)
+     - Exact words
+   * - non-monotonic codes
+     - 0
+     - 0
+   * - largest DNL
+     - 0.898 LSB
+     - 0.591 LSB
+   * - SNDR without noise
+     - 60.62 dB
+     - 60.66 dB
+   * - SNDR with the noise estimate
+     - 60.46 dB
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - bank gains from the block decks, A and B
+     - 1.94913, 1.94760
+   * - bank gains estimated from the model's ramp, A and B
+     - 1.94818, 1.94844
+   * - input-referred noise, sampled (estimate)
+     - 66.9 uV rms
+   * - input-referred noise, held after one amplify step (estimate)
+     - 130.6 uV rms
+   * - input-referred noise, total (estimate, plan's budget 200 uV rms)
+     - 102.8 uV rms
+
+The estimated gains differ from the simulated ones by about 0.001 because the estimate assumes a DAC step of
+g − 1, while the extracted stage's step lies slightly above it. The DNL stretch row is missed in both modes,
+because the correction alone raises the ideal converter's DNL to 0.62 LSB at g = 1.95.
 
 .. image:: model_linearity.png
    :width: 70%

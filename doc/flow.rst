@@ -40,8 +40,9 @@ fails as installed.
 Results
 -------
 
-Run: ``make flow`` (``python3 flow/run.py``) at commit e5d4972, one core. These are flow results from the
-routed layout with extracted parasitics.
+Run: the ``flow`` bench of the clean-clone signoff run of commit 0dacc78 (``python3 flow/run.py``, four
+threads for the flow, one for the reports). These are flow results from the routed layout with extracted
+parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -50,11 +51,11 @@ routed layout with extracted parasitics.
      - Slow
      - Fast
    * - worst setup slack
-     - 227.58 ns
-     - 248.0 ns
+     - 227.2 ns
+     - 248.6 ns
    * - worst hold slack
-     - 0.739 ns
-     - 0.0925 ns
+     - 0.740 ns
+     - 0.0964 ns
    * - slew and capacitance violations
      - 0
      - 0
@@ -72,13 +73,13 @@ routed layout with extracted parasitics.
    * - violations, total (``flow.violations``)
      - 0
    * - standard cells, without taps and fill
-     - 2,869
+     - 2,906
    * - cell area
-     - 25,764 um2
+     - 27,127 um2
    * - leakage at ``ff_100C_1v95``
-     - 15.8 uA
+     - 16.2 uA
    * - CPU time of the whole script
-     - 688 s
+     - 888 s
 
 The leakage is read from the Liberty tables at 1.95 V and 100 C. It is over the 1 uA power-down limit on its
 own, which is why the logic sits on the switched rail. The power-down figure of the ``supply`` bench
@@ -90,8 +91,8 @@ Gate-level netlist for the supply bench
 ``make gates`` synthesizes the same sources with yosys to ``sky130_fd_sc_hd`` cells of the typical library
 (``flow/netlist.tcl``) into ``build/netlist/logic.v``, and ``flow/spice.py`` writes it as SPICE subcircuits of
 kit cells, ``build/netlist/logic.spice``. ``isolate`` stays a module of its own, so its cells are powered from
-the always-on pin ``vdd_on`` while the rest runs from ``vdd``. The netlist has 3,260 cells, more than the flow's
-2,869, because the flow's synthesis script maps arithmetic differently and resizes after placement.
+the always-on pin ``vdd_on`` while the rest runs from ``vdd``. The netlist has about 3,450 cell instances (counted in the netlist at commit 1b1497a), more than the flow's
+2,906, because the flow's synthesis script maps arithmetic differently and resizes after placement.
 
 ``benches/logic_supply.sp`` places that netlist on ``vddl`` behind the same high-Vt header and decoupling
 device as ``spice/adc.spice``, with ``isolate`` on ``vdd``. Clock, reset, start, pd and the decisions come from
@@ -112,7 +113,7 @@ logic share.
 Cost of the logic deck
 ----------------------
 
-The logic deck is too slow for CI as it stands. With the 3,260-cell netlist, a cut-down copy of
+The logic deck is too slow for CI as it stands. With the 3,260-cell netlist of commit e5d4972, a cut-down copy of
 ``benches/logic_supply.sp`` that stopped at 1.5 us (tt_1v80_27C, one core, commit e5d4972) had not finished
 after 19 CPU-minutes and held 6.4 GB, so the whole 30 us deck would take hours. A 6 us copy held in power-down from the start (ff_1v98_85C, sleep
 and pd high, nothing switching) had not finished after 23 CPU-minutes either. With ``seq`` alone (98 cells)

@@ -103,13 +103,22 @@ def drawn_benches():
     return found
 
 
+# figures that come from the model or the logic rather than from a transistor netlist
+NOT_TRANSISTORS = {
+    "model": "model, its parameters from {blocks}",
+    "convert.model_diff_lsb": "model against transistors, {blocks}",
+    "logic": "RTL and model in Icarus",
+    "flow": "routed logic, stock flow",
+}
+
+
 def netlist_text(spec, netlist, drawn):
     bench = spec["figure"].split(".")[0]
     if netlist == "layout":
         return "extracted"
-    if bench in drawn:
-        return f"{', '.join(drawn[bench])} extracted, other blocks schematic"
-    return netlist
+    blocks = f"{', '.join(drawn[bench])} extracted, other blocks schematic" if bench in drawn else netlist
+    label = NOT_TRANSISTORS.get(spec["figure"], NOT_TRANSISTORS.get(bench))
+    return label.format(blocks=blocks) if label else blocks
 
 
 def worst(values, spec):

@@ -66,7 +66,7 @@ CPU time
 
 .. cpu table: written by doc/cputime.py from a signoff run; do not edit by hand
 
-Run: the clean-clone signoff run of commit b31ae29, 2026-12-23. Total 510.1 CPU-minutes.
+Run: the clean-clone signoff run of commit 0dacc78, 2026-12-23. Total 182.6 minutes of ngspice analysis time. Benches without an ngspice run, not in the table: flow, logic. ngspice logs that report no analysis time, not counted: model/noise.log.
 
 .. list-table::
    :header-rows: 1
@@ -74,31 +74,31 @@ Run: the clean-clone signoff run of commit b31ae29, 2026-12-23. Total 510.1 CPU-
    * - Bench
      - Corner
      - Runs
-     - CPU-minutes
+     - Analysis minutes
    * - convert
      - ff_1v98_85C
      - 1
-     - 86.0
+     - 30.5
    * - convert
      - ss_1v62_m40C
      - 1
-     - 93.1
+     - 33.5
    * - convert
      - tt_1v80_27C
      - 1
-     - 88.2
+     - 31.3
    * - gain
      - ff_1v98_85C
      - 17
-     - 22.5
+     - 6.3
    * - gain
      - ss_1v62_m40C
      - 17
-     - 21.3
+     - 5.7
    * - gain
      - tt_1v80_27C
      - 17
-     - 22.9
+     - 7.4
    * - loop
      - ff_1v98_85C
      - 1
@@ -110,31 +110,35 @@ Run: the clean-clone signoff run of commit b31ae29, 2026-12-23. Total 510.1 CPU-
    * - loop
      - tt_1v80_27C
      - 1
-     - 0.4
+     - 0.9
+   * - model
+     - ss_1v62_m40C
+     - 1
+     - 2.0
    * - offset
      - ff_1v98_85C
      - 30
-     - 6.6
+     - 3.4
    * - offset
      - ss_1v62_m40C
      - 30
-     - 5.7
+     - 2.9
    * - offset
      - tt_1v80_27C
      - 30
-     - 6.1
+     - 2.9
    * - settle
      - ff_1v98_85C
      - 1
-     - 0.7
+     - 0.2
    * - settle
      - ss_1v62_m40C
      - 1
-     - 0.7
+     - 0.2
    * - settle
      - tt_1v80_27C
      - 1
-     - 0.7
+     - 0.2
    * - startup
      - ff_1v98_85C
      - 1
@@ -146,27 +150,27 @@ Run: the clean-clone signoff run of commit b31ae29, 2026-12-23. Total 510.1 CPU-
    * - startup
      - tt_1v80_27C
      - 1
-     - 0.1
+     - 0.0
    * - supply
      - ff_1v98_85C
      - 1
-     - 26.6
+     - 8.3
    * - supply
      - tt_1v80_27C
      - 1
-     - 26.0
+     - 9.3
    * - wake
      - ff_1v98_85C
      - 1
-     - 32.6
+     - 11.4
    * - wake
      - ss_1v62_m40C
      - 1
-     - 34.8
+     - 12.9
    * - wake
      - tt_1v80_27C
      - 1
-     - 33.8
+     - 12.1
 
 .. end of cpu table
 

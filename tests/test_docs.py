@@ -32,18 +32,25 @@ def test_cpu_seconds_add_up_over_samples_and_decks(tmp_path):
     spec = tmp_path / "spec"
     for folder, seconds in [("gain/tt_1v80_27C_sample_0", 60), ("gain/tt_1v80_27C_sample_1", 30), ("loop/tt_1v80_27C", 12)]:
         (spec / folder).mkdir(parents=True)
-        (spec / folder / "run.log").write_text(f"x = 1\nTotal analysis time (seconds) = {seconds}\n")
-    (spec / "loop/tt_1v80_27C/extra.log").write_text("Total elapsed time (seconds) = 6\n")
-    table = cputime.collect(spec)
+        (spec / folder / "run.log").write_text(f"Circuit: deck\nx = 1\nTotal analysis time (seconds) = {seconds}\n")
+    (spec / "loop/tt_1v80_27C/extra.log").write_text("Circuit: extra\nTotal elapsed time (seconds) = 6\n")
+    (spec / "loop/tt_1v80_27C/model.log").write_text("model.sv:138: $finish called at 400 (1ps)\n")
+    (spec / "logic/tt_1v80_27C").mkdir(parents=True)
+    (spec / "logic/tt_1v80_27C/ramp.log").write_text("model.sv:138: $finish called at 400 (1ps)\n")
+    table, others, untimed = cputime.collect(spec)
     assert table[("gain", "tt_1v80_27C")] == [90.0, 2]
     assert table[("loop", "tt_1v80_27C")] == [18.0, 1]
+    assert others == ["logic"]
+    assert untimed == []
 
 
-def test_a_log_without_its_time_fails(tmp_path):
+def test_a_log_without_its_time_is_named_and_not_counted(tmp_path):
     (tmp_path / "spec" / "gain" / "tt").mkdir(parents=True)
-    (tmp_path / "spec" / "gain" / "tt" / "run.log").write_text("gain_a = 1.95\n")
-    with pytest.raises(ValueError):
-        cputime.collect(tmp_path / "spec")
+    (tmp_path / "spec" / "gain" / "tt" / "run.log").write_text("Circuit: gain\ngain_a = 1.95\n")
+    table, _, untimed = cputime.collect(tmp_path / "spec")
+    assert untimed == ["gain/run.log"]
+    assert table[("gain", "tt")] == [0.0, 1]
+    assert "not counted: gain/run.log" in cputime.rst_table(table, "run", [], untimed)
 
 
 def test_typical_is_the_typical_corner_or_the_mean_of_its_samples():
@@ -61,3 +68,13 @@ def test_worst_of_unequal_figures_in_both_orders():
     assert results.worst({"gain_b": [low, high]}, spec)[1] == "ss_1v62_m40C"
     assert results.worst({"gain_b": [high, low]}, spec)[1] == "ss_1v62_m40C"
     assert results.worst({}, spec) is None
+
+
+def test_netlist_names_the_model_and_the_logic():
+    drawn = {"gain": ["mdac"], "model": ["mdac"], "convert": ["mdac"]}
+    assert results.netlist_text({"figure": "gain.gain_a"}, "schematic", drawn) == "mdac extracted, other blocks schematic"
+    assert results.netlist_text({"figure": "model.sndr_db"}, "schematic", drawn).startswith("model, its parameters from mdac")
+    assert results.netlist_text({"figure": "convert.model_diff_lsb"}, "schematic", drawn).startswith("model against")
+    assert results.netlist_text({"figure": "convert.code_error_lsb"}, "schematic", drawn) == "mdac extracted, other blocks schematic"
+    assert results.netlist_text({"figure": "logic.failures"}, "configured", drawn) == "RTL and model in Icarus"
+    assert results.netlist_text({"figure": "offset.offset_mv"}, "schematic", drawn) == "schematic"

@@ -48,7 +48,7 @@ are in `doc/verification.rst`.
 
 <!-- results table: written by doc/results.py from a signoff run; do not edit by hand -->
 
-Run: signoff run signoff/kowhai_radix.toml and signoff/mdac.toml from a clean clone by .ci/run (commit b31ae29), 2026-12-23, 8 cores, 46 minutes of wall time, SIGNOFF OPEN and SIGNOFF PASS.
+Run: signoff run of signoff/kowhai_radix.toml and signoff/mdac.toml from a clean clone by .ci/run (commit 0dacc78), 2026-12-23, 8 cores, 22 minutes of wall time for the whole of .ci/run, SIGNOFF PASS and SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -59,23 +59,23 @@ Run: signoff run signoff/kowhai_radix.toml and signoff/mdac.toml from a clean cl
 | settling | at most 0.8 mV | 0.0599 mV | ss_1v62_m40C | mdac extracted, other blocks schematic | met |
 | phase_margin | at least 60 deg | 90.7594 deg | ff_1v98_85C | mdac extracted, other blocks schematic | met |
 | phase_margin_cm | at least 60 deg | 91.5208 deg | ff_1v98_85C | mdac extracted, other blocks schematic | met |
-| comparator_offset | -15 to 15 mV, 30 samples (3sigma) | 8.99431 mV | ff_1v98_85C, 3sigma of 30 samples | schematic | met |
+| comparator_offset | -15 to 15 mV, 30 samples (3sigma) | 9.04403 mV | ff_1v98_85C, 3sigma of 30 samples | schematic | met |
 | startup | at most 5 us | 0.345 us | ff_1v98_85C | schematic | met |
 | wake | at most 2 LSB | 0 LSB | tt_1v80_27C | mdac extracted, other blocks schematic | met |
 | idd_active | at most 360 uA | 93.912 uA | tt_1v80_27C | mdac extracted, other blocks schematic | met |
-| idd_powerdown | at most 1 uA | 0.0872055 uA | ff_1v98_85C | mdac extracted, other blocks schematic | met |
+| idd_powerdown | at most 1 uA | 0.0863221 uA | ff_1v98_85C | mdac extracted, other blocks schematic | met |
 | convert_typical | at most 3 LSB | 1 LSB | tt_1v80_27C | mdac extracted, other blocks schematic | met |
 | convert | at most 3 LSB | 1 LSB | tt_1v80_27C | mdac extracted, other blocks schematic | met |
-| model_agreement | at most 2 LSB | none | | | not measured: convert.model_diff_lsb needs the model, which is not built |
-| sndr | at least 56 dB | none | | | not measured: model.sndr_db needs the model, which is not built |
-| monotonic | at most 0 | none | | | not measured: model.nonmono_codes needs the model, which is not built |
-| sndr_stretch | at least 59 dB, stretch | none | | | not measured: no figure in this run |
-| dnl_stretch | at most 0.35 LSB, stretch | none | | | not measured: no figure in this run |
-| logic_bench | at most 0 | none | | | not measured: logic.failures needs the self-checking logic bench, which is not built |
-| logic_reset | at most 0 | none | | | not measured: logic.unknown_outputs needs the Icarus reset test, which is not built |
-| flow_violations | at most 0 | none | | | not measured: flow.violations needs the flow script, which is not built |
-| flow_setup | at least 0 ns | none | | | not measured: flow.setup_slack_ns needs the flow script, which is not built |
-| flow_hold | at least 0 ns | none | | | not measured: flow.hold_slack_ns needs the flow script, which is not built |
+| model_agreement | at most 2 LSB | 1 LSB | tt_1v80_27C | model against transistors, mdac extracted, other blocks schematic | met |
+| sndr | at least 56 dB | 60.46 dB | ss_1v62_m40C | model, its parameters from mdac extracted, other blocks schematic | met |
+| monotonic | at most 0 | 0 | ss_1v62_m40C | model, its parameters from mdac extracted, other blocks schematic | met |
+| sndr_stretch | at least 59 dB, stretch | 60.46 dB | ss_1v62_m40C | model, its parameters from mdac extracted, other blocks schematic | met |
+| dnl_stretch | at most 0.35 LSB, stretch | 0.8977 LSB | ss_1v62_m40C | model, its parameters from mdac extracted, other blocks schematic | unmet, stretch |
+| logic_bench | at most 0 | 0 | tt_1v80_27C | RTL and model in Icarus | met |
+| logic_reset | at most 0 | 0 | tt_1v80_27C | RTL and model in Icarus | met |
+| flow_violations | at most 0 | 0 | tt_1v80_27C | routed logic, stock flow | met |
+| flow_setup | at least 0 ns | 227.231 ns | tt_1v80_27C | routed logic, stock flow | met |
+| flow_hold | at least 0 ns | 0.0964 ns | tt_1v80_27C | routed logic, stock flow | met |
 | phase_margin, mdac alone | at least 60 deg | 90.7594 deg | ff_1v98_85C | extracted | met |
 
 <!-- end of results table -->
