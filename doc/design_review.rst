@@ -100,7 +100,10 @@ First review
      - minor
      - One whole-converter run at most 8 CPU-minutes, the gain deck about 5 us.
      - Run times recorded in the README.
-     - See the README.
+     - The whole of ``.ci/run`` took 22 minutes on 8 cores (clean clone, commit 0dacc78), with the KLU solver. A
+       two-conversion converter deck takes about 200 s of ngspice time with eight such runs side by side, and
+       500 to 690 s in the signoff run, where more runs than cores share the machine
+       (``doc/verification.rst``).
    * - F11
      - 0 V sits on the 511/512 code edge.
      - minor
