@@ -239,3 +239,14 @@ Radix words read while the logic runs
 ``correct`` and ``recon`` read ``gb`` from the pins at every step, so a change of the pins without a reset
 broke D ≤ S − 1 against the P and S formed at reset, and codes above 1023 wrapped to 10 bits. ``recon`` now
 copies both words at the first edge after reset and uses only the copies.
+
+Logic too large for a kit-cell supply deck
+------------------------------------------
+
+The supply figures were to include the synthesized logic simulated as kit cells on the switched rail. With the
+one-multiplier reconstruction the netlist holds about 3,450 kit cells, and ngspice on the kit's device models
+needed 6.4 GB and more than 19 CPU-minutes without finishing the first 1.5 us of the deck, or 6 us held in
+power-down (``doc/flow.rst``). The cost comes from the multiplier and divider, about 65,000 transistors in all.
+No fix is in place. A logic that keeps the weights from a precomputation and adds them as the decisions
+arrive would need an adder instead of the multiplier, at the cost of a longer setup after wake. The supply rows
+hold the converter alone, and the missing share is listed in ``signoff/pending``.
