@@ -246,7 +246,8 @@ Logic too large for a kit-cell supply deck
 The supply figures were to include the synthesized logic simulated as kit cells on the switched rail. With the
 one-multiplier reconstruction the netlist holds about 3,450 kit cells, and ngspice on the kit's device models
 needed 6.4 GB and more than 19 CPU-minutes without finishing the first 1.5 us of the deck, or 6 us held in
-power-down (``doc/flow.rst``). The cost comes from the multiplier and divider, about 65,000 transistors in all.
+power-down (``doc/flow.rst``). A power-down deck that started from the rail at 0 V without an operating point
+held 17.7 GB after 8 CPU-minutes, still reading the netlist, and was stopped. The cost comes from the multiplier and divider, about 65,000 transistors in all.
 No fix is in place. A logic that keeps the weights from a precomputation and adds them as the decisions
 arrive would need an adder instead of the multiplier, at the cost of a longer setup after wake. The supply rows
 hold the converter alone, and the missing share is listed in ``signoff/pending``.
