@@ -124,7 +124,7 @@ model-plots:
 flow:
 	$(PYTHON) flow/run.py
 
-# supply with the synthesized logic as kit cells beside the converter; hours of CPU, so outside CI
+# supply with the synthesized logic as kit cells beside the converter; too slow and too large for CI (signoff/pending)
 supply-logic: all gates
 	signoff sim benches/supply_logic.toml supply --corner $(CORNER) --samples 0
 

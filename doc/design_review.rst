@@ -38,7 +38,7 @@ First review
      - ``supply.idd_pd_ua`` at ff_1v98_85C with the header and the clkgen core, later with the synthesized
        logic as kit cells.
      - The header, the clkgen core and the isolation are in the supply deck. The synthesized logic as kit cells
-       (``make supply-logic``) does not finish in hours, so it is listed in signoff/pending. The flow's
+       (``make supply-logic``) did not finish in three attempts, so it is listed in signoff/pending. The flow's
        Liberty leakage of the logic, rail on, is 16.2 uA at ff_100C_1v95 (``doc/flow.rst``).
    * - F3
      - A decision still metastable at the DAC deadline is forced into the DAC while the logic records the

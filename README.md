@@ -134,7 +134,7 @@ picture.
 | `make model-plots` | the model bench at ss, then `doc/model_linearity.png` and `doc/model_spectrum.png` |
 | `make decks` | the gain and settle decks, from `benches/schedule.py` |
 | `make gates` | the logic's gate-level netlist (yosys, kit cells) and its SPICE subcircuits in build/netlist |
-| `make supply-logic` | the supply figures with that netlist simulated beside the converter; hours of CPU, outside CI |
+| `make supply-logic` | the supply figures with that netlist simulated beside the converter; outside CI, and it has not finished here (signoff/pending) |
 | `make flow` | the stock OpenROAD flow on the logic in build/flow, with slack at the slow and fast libraries (`doc/flow.rst`) |
 | `make layout` | the multiplying stage's GDS in build/gds, from `layout/mdac.tcl` |
 | `make layout-png` | `doc/mdac_layout.png` from that GDS |
