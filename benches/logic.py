@@ -29,8 +29,8 @@ def run(command, where):
 def compile_bench(top, where):
     program = where / f"{top}.vvp"
     program.unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-s", top, "-o", str(program), str(ROOT / "benches" / f"{top}.sv"), *map(str, RTL)],
-        where)
+    run(["iverilog", "-g2012", "-s", top, "-o", str(program), str(ROOT / "benches" / f"{top}.sv"),
+         str(ROOT / "benches" / "logic_wake.sv"), *map(str, RTL)], where)
     return program
 
 

@@ -15,24 +15,12 @@ module logic_tb;
     logic        samp_in, amp_a, amp_b, sel, busy, valid;
     logic [11:0] raw;
     logic [9:0]  code;
-    logic        sleep = 1'b0;
-    logic        lrst_n = 1'b0;
-    logic [1:0]  wake = 2'b00;
+    logic        sleep;
+    logic        lrst_n;
 
     adc_logic u_logic (.*, .rst_n(lrst_n));
 
-    // clkgen: the sleep latch, and the logic reset released at the second rising edge after pd falls
-    always @(pd or busy)
-        sleep = pd && (!busy || sleep);
-
-    always @(posedge clk or posedge pd or negedge rst_n)
-        if (pd || !rst_n)
-            wake <= 2'b00;
-        else
-            wake <= {wake[0], 1'b1};
-
-    always @(sleep or rst_n or wake[1])
-        lrst_n = !sleep && rst_n && (wake[1] || lrst_n);
+    logic_wake u_wake (.clk, .pd, .busy, .rst_n, .sleep, .lrst_n);
 
     always #(PERIOD / 2.0) clk = !clk;
 
