@@ -13,7 +13,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from results import read_values  # noqa: E402
+from results import corner_of, read_values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PNG = ROOT / "doc" / "gain_corners.png"
@@ -30,7 +30,7 @@ def main(argv):
         nominal = {where: value for where, value, _, _ in values.get(f"gain_{bank}", [])}
         samples = {}
         for where, value, _, _ in values.get(f"gain_{bank}_mismatch", []):
-            samples.setdefault(where.split(" ")[0], []).append(value)
+            samples.setdefault(corner_of(where), []).append(value)
         missing = [corner for corner in CORNERS if corner not in nominal or corner not in samples]
         if missing:
             sys.exit(f"gain_plot: no gain_{bank} figure at {', '.join(missing)}")

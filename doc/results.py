@@ -136,9 +136,14 @@ def worst(values, spec):
     return status, where, value, unit, netlist
 
 
+def corner_of(where):
+    """The corner of a figure's place: "ss_1v62_m40C sample 14" and "tt_1v80_27C, 3sigma of 30 samples" alike."""
+    return where.split(",")[0].split(" ")[0]
+
+
 def typical(values, spec):
     """The figure at the typical corner, the mean of its samples for a mismatch row; None where it has none."""
-    found = [value for where, value, _, _ in values.get(spec["name"], []) if where.split(",")[0].split(" ")[0] == TYPICAL]
+    found = [value for where, value, _, _ in values.get(spec["name"], []) if corner_of(where) == TYPICAL]
     return sum(found) / len(found) if found else None
 
 
@@ -206,8 +211,8 @@ def spread(values, run):
         if not spec.get("samples"):
             continue
         corners = {}
-        for where, value, unit, _ in values.get(spec["name"], []):
-            corners.setdefault(where.split(",")[0].split(" ")[0], []).append(value)
+        for where, value, _, _ in values.get(spec["name"], []):
+            corners.setdefault(corner_of(where), []).append(value)
         for corner, found in corners.items():
             unit = f" {spec['unit']}" if spec.get("unit") else ""
             if spec.get("statistic"):

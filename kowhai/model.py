@@ -60,14 +60,20 @@ def build(folder):
     return program
 
 
-def plusargs(params):
-    """The model's plusargs: reals for gains, DAC coefficients, offsets, settling and noise, integers for the
-    radix words and the seed. The radix words default to each bank's gain as an unsigned 2.14 word."""
+def with_defaults(params):
+    """The ideal parameters overridden by params; an unknown name fails."""
     values = dict(IDEAL)
     values.update(params or {})
     unknown = set(values) - REAL_NAMES - WORD_NAMES
     if unknown:
         raise ValueError(f"unknown model parameters: {', '.join(sorted(unknown))}")
+    return values
+
+
+def plusargs(params):
+    """The model's plusargs: reals for gains, DAC coefficients, offsets, settling and noise, integers for the
+    radix words and the seed. The radix words default to each bank's gain as an unsigned 2.14 word."""
+    values = with_defaults(params)
     values.setdefault("ga", to_word(values["gain_a"]))
     values.setdefault("gb", to_word(values["gain_b"]))
 
@@ -140,10 +146,7 @@ def reference_words(levels, params=None):
     A comparator input within the window of its threshold leaves the decision latch in its last state, and the
     comparator then settles to the true sign, which the next unresolved decision keeps.
     """
-    values = dict(IDEAL)
-    values.update(params or {})
-    if set(values) - REAL_NAMES - WORD_NAMES:
-        raise ValueError(f"unknown model parameters: {', '.join(sorted(set(values) - REAL_NAMES - WORD_NAMES))}")
+    values = with_defaults(params)
     if float(values["noise"]) != 0.0:
         raise ValueError("the reference has no noise term")
     gain = [float(values["gain_a"]), float(values["gain_b"])]

@@ -113,9 +113,7 @@ def to_word(value):
 
 
 def from_word(code):
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not (0 <= code < 1 << WORD_BITS):
-        raise ValueError(f"an unsigned 2.14 word is an integer in 0..65535, got {code!r}")
-    return int(code) / WORD_ONE
+    return _check_pin_word(code, "a radix word") / WORD_ONE
 
 
 # logic arithmetic: D, S and P are integers scaled by 2**14, like the radix words
