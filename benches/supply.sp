@@ -41,10 +41,18 @@ tran 1n 25u 0 20n
 rusage time
 meas tran idd_active avg i(vdd) from=2.1428u to=12.1428u
 meas tran t_sleep when v(xadc.sleep)=0.8 rise=1
-meas tran idd_pd avg i(vdd) from=24u to=25u
+* powered down: clock periods 31 to 34 (22.14268 to 24.9998 us), four whole periods of the running clock,
+* so each holds the always-on cells' charge of one rising and one falling edge; the rail goes off near 20.4 us
+meas tran idd_pd avg i(vdd) from=22.14268u to=24.9998u
 let idd_active_ua = -1e6 * idd_active
-let idd_pd_ua = -1e6 * idd_pd
 let rail_off_us = 1e6 * (t_sleep - 12.15e-6)
-print idd_active_ua idd_pd_ua rail_off_us
+print idd_active_ua rail_off_us
+* the window must start a whole period after the rail is off; otherwise no figure is printed and the row fails
+if t_sleep < 21.4284e-6
+  let idd_pd_ua = -1e6 * idd_pd
+  print idd_pd_ua
+else
+  echo "logic rail still on 1 period before the power-down window: no idd_pd_ua"
+end
 .endc
 .end

@@ -15,7 +15,8 @@ Features
 - ±0.8 V differential full scale at 0.8 V common mode, references 1.2 V and 0.4 V
 - 1.62 to 1.98 V supply, −40 to 85 °C
 - no trim: the bank gains are measured once and loaded as two radix words, and the redundancy of a gain below 2
-  absorbs comparator and amplifier offsets up to 16.3 mV
+  absorbs comparator and amplifier offsets up to 16.3 mV in the code; at ss_1v62_m40C a residue-path threshold
+  of −14.0 mV or of +14.0 mV still leaves one non-monotonic code (listed in signoff/pending)
 - power-down below 1 µA at 85 °C and the fast corner, with the logic on a switched rail behind a high-Vt header
 - hand-written transistor-level SPICE from SKY130 devices, the multiplying stage drawn in Magic and extracted,
   synthesisable SystemVerilog logic taken through the stock OpenROAD flow
@@ -675,7 +676,7 @@ Radix words
 
 What the radix correction buys
    A gain below 2 gives each decision a redundancy of Vref·(2 − g)/g, 16.3 mV at g = 1.96, which absorbs the
-   untrimmed StrongARM offset and the OTA offset. Capacitor mismatch and the OTA's finite gain only move the two
+   untrimmed StrongARM offset and the OTA offset, with the exception given under Features. Capacitor mismatch and the OTA's finite gain only move the two
    bank gains, which are measured and loaded as radix words, so no calibration DAC or trim is needed. The cost is
    a non-monotonic transition at every run of n0 equal decisions, which the correction of the raw word removes,
    and a DNL floor of the ideal sub-radix converter that the correction raises to about 0.62 LSB at g = 1.95.

@@ -558,6 +558,12 @@ finding. The findings are about figures that did not yet describe the circuit.
      - The text corrected and every table regenerated from one run.
      - Reading.
      - Not built yet (signoff/pending, datasheet_text).
+   * - T11
+     - The powered-down current averaged 1.4 clock periods; the datasheet's offset claim omitted W2's falling codes.
+     - minor
+     - Four whole periods after the rail is off; the exception stated under Features.
+     - ``supply`` at ff_1v98_85C; reading.
+     - Fixed.
 
 Review of the changed radix words, input switch and model
 ---------------------------------------------------------

@@ -31,6 +31,10 @@ SHEET_END = ".. end of characteristics table"
 SPREAD_BEGIN = ".. mismatch table: written by doc/results.py from a signoff run; do not edit by hand"
 SPREAD_END = ".. end of mismatch table"
 TYPICAL = "tt_1v80_27C"
+# the condition a datasheet row holds under, where its bench sets one that the row's words leave out
+CONDITIONS = {
+    "idd_powerdown": "clock running at 1.4 MHz with 1 ns edges",
+}
 
 
 def read_values(path):
@@ -195,6 +199,8 @@ def sheet(values, run):
     for spec in all_rows():
         found = worst(values, spec)
         about = spec.get("about", spec["name"])
+        if spec["name"] in CONDITIONS:
+            about = f"{about}, {CONDITIONS[spec['name']]}"
         if found is None:
             rows.append([about, limit_text(spec), "", "none", "", "", "not measured, see signoff/pending"])
             continue
