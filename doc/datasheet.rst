@@ -168,7 +168,7 @@ from the model, the schematic or the extracted stage.
 
 .. characteristics table: written by doc/results.py from a signoff run; do not edit by hand
 
-Run: signoff run of signoff/kowhai_radix.toml and signoff/mdac.toml from a clean clone by .ci/run (commit 7c9f174), 2026-12-24, 6 cores (taskset -c 2-7), 29 minutes of wall time and 149 CPU-minutes for the whole of .ci/run, SIGNOFF PASS and SIGNOFF PASS.
+Run: signoff run of signoff/kowhai_radix.toml and signoff/mdac.toml from a clean clone by .ci/run (commit 98a9daf), 2026-12-24, 8 cores, 44 minutes of wall time and 279 CPU-minutes for the whole of .ci/run, SIGNOFF PASS and SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -257,10 +257,10 @@ Run: signoff run of signoff/kowhai_radix.toml and signoff/mdac.toml from a clean
      - tt_1v80_27C
      - mdac extracted, other blocks schematic
      - met
-   * - Supply current, powered down
+   * - Supply current, powered down, clock running at 1.4 MHz with 1 ns edges
      - at most 1 uA
      - 
-     - 0.0904641 uA
+     - 0.122533 uA
      - ff_1v98_85C
      - mdac extracted, other blocks schematic
      - met
@@ -401,7 +401,7 @@ samples of the gain bench and 30 of the comparator offset bench at each corner.
 
 .. mismatch table: written by doc/results.py from a signoff run; do not edit by hand
 
-Run: signoff run of signoff/kowhai_radix.toml and signoff/mdac.toml from a clean clone by .ci/run (commit 7c9f174), 2026-12-24, 6 cores (taskset -c 2-7), 29 minutes of wall time and 149 CPU-minutes for the whole of .ci/run, SIGNOFF PASS and SIGNOFF PASS.
+Run: signoff run of signoff/kowhai_radix.toml and signoff/mdac.toml from a clean clone by .ci/run (commit 98a9daf), 2026-12-24, 8 cores, 44 minutes of wall time and 279 CPU-minutes for the whole of .ci/run, SIGNOFF PASS and SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1

@@ -48,7 +48,7 @@ are in `doc/verification.rst`.
 
 <!-- results table: written by doc/results.py from a signoff run; do not edit by hand -->
 
-Run: signoff run of signoff/kowhai_radix.toml and signoff/mdac.toml from a clean clone by .ci/run (commit 7c9f174), 2026-12-24, 6 cores (taskset -c 2-7), 29 minutes of wall time and 149 CPU-minutes for the whole of .ci/run, SIGNOFF PASS and SIGNOFF PASS.
+Run: signoff run of signoff/kowhai_radix.toml and signoff/mdac.toml from a clean clone by .ci/run (commit 98a9daf), 2026-12-24, 8 cores, 44 minutes of wall time and 279 CPU-minutes for the whole of .ci/run, SIGNOFF PASS and SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Run: signoff run of signoff/kowhai_radix.toml and signoff/mdac.toml from a clean
 | startup | at most 5 us | 0.345 us | ff_1v98_85C | schematic | met |
 | wake | at most 2 LSB | 0 LSB | tt_1v80_27C | mdac extracted, other blocks schematic | met |
 | idd_active | at most 360 uA | 114.374 uA | tt_1v80_27C | mdac extracted, other blocks schematic | met |
-| idd_powerdown | at most 1 uA | 0.0904641 uA | ff_1v98_85C | mdac extracted, other blocks schematic | met |
+| idd_powerdown | at most 1 uA | 0.122533 uA | ff_1v98_85C | mdac extracted, other blocks schematic | met |
 | convert_typical | at most 3 LSB | 1 LSB | tt_1v80_27C | mdac extracted, other blocks schematic | met |
 | convert | at most 3 LSB | 1 LSB | tt_1v80_27C | mdac extracted, other blocks schematic | met |
 | model_agreement | at most 2 LSB | 1 LSB | tt_1v80_27C | model against transistors, mdac extracted, other blocks schematic | met |
