@@ -296,11 +296,13 @@ beside the shared folder, with an empty HOME.
      - 288
      - SIGNOFF PASS, SIGNOFF PASS
 
-Commit 049b97e changes three Python helpers from 7c9f174 with the same figures. Commit 98a9daf changes no deck but the
-supply deck's power-down window, yet each ngspice analysis time of a minute or more in its run was 1.3 to 2.9
-times that of the table above (convert 60 to 66 minutes a corner against 22 to 25), with no other run of this project beside it; eight
-copies of a Python loop timed right after it each took within 20 % of one copy alone, so the cause was not found. Commit 269fe90 changes only documents after it, and its run gave the same figures. The 2-core run of 72317d5 came within 1.3 minutes of the 100 minutes that a 2-core
-machine allows for, and the whole-converter decks (convert, wake, supply) take most of it.
+Commit 049b97e changes three Python helpers from 7c9f174 with the same figures. Commit 98a9daf changes no deck but
+the supply deck's power-down window, yet each ngspice analysis time of a minute or more in its run was 1.3 to 2.9
+times that of the table above (convert 60 to 66 minutes a corner against 22 to 25), with no other run of this
+project beside it; eight copies of a Python loop timed right after it each took within 21 % of one copy alone, so
+the cause was not found. Commit 269fe90 changes only documents after it, and its run gave the same figures. The
+2-core run of 72317d5 came within 1.3 minutes of the 100 minutes that a 2-core machine allows for, and the
+whole-converter decks (convert, wake, supply) take most of it.
 
 Crossings
 ---------
